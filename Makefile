@@ -1,0 +1,47 @@
+# Coarse-band LNA build and benches
+
+CONFIG := signoff/lna.toml
+CORNER ?= tt
+BAND ?= 1
+LRET ?= 30p
+COSIM := build/cosim/cal_search.vvp
+RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
+
+.PHONY: all tools logic calibrate bench test smoke signoff clean
+
+all: tools logic
+
+# Check the tools before any deck runs
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit lives under it)"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: the ihp-sg13g2 kit is missing under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: Icarus Verilog (iverilog) is not on PATH"; exit 1; }
+	@command -v vvp >/dev/null || { echo "error: Icarus Verilog (vvp) is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH"; exit 1; }
+	@echo "tools: PDK_ROOT, ihp-sg13g2, ngspice, iverilog and signoff found"
+
+# Compile the search for d_cosim
+logic: $(COSIM)
+
+$(COSIM): $(RTL) | tools
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s cal_search_cosim $(RTL)
+
+# Calibrate one band at one corner
+calibrate: all
+	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND),lret=$(LRET)
+
+# Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)
+bench: all
+	signoff sim $(CONFIG) $(NAME) --corner $(CORNER)
+
+# Short tests of the logic and of the project's own scripts
+test: all
+	bash tests/run
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

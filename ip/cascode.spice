@@ -1,0 +1,3 @@
+* cascode
+.subckt cascode base emit cas_base col gnd
+.ends

@@ -1,0 +1,3 @@
+* detector
+.subckt detector vdd vdd_lo rf det_bias det gnd
+.ends

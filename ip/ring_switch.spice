@@ -1,0 +1,3 @@
+* ring_switch
+.subckt ring_switch ring_a ring_b gate gnd
+.ends
