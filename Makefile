@@ -30,7 +30,7 @@ $(COSIM): $(RTL) | tools
 
 # Calibrate one band at one corner
 calibrate: all
-	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND),lret=$(LRET)
+	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET)
 
 # Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)
 bench: all

@@ -30,56 +30,51 @@ cdet det 0 1p
 .control
 op
 let high = v(lo_src)
-let s11_worst = -1000
-let k_least = 1000
+set high = "$&high"
+set s11_worst = -1000
+set k_least = 1000
 
-* sweep 1 to 60 GHz in 250 MHz steps
+* step band and code, sweep 1 to 60 GHz in 250 MHz steps
 * Points 93 and 114 are 24.25 and 29.5 GHz, 98 is 25.5 GHz and 108 is 28 GHz.
-let band = 0
-while band < 2
-  alter vring dc = $&high*band
-  let tone = 98 + 10*band
-  let best_gain = -1000
-  let best_code = -1
-  let code = 0
-  while code < 8
-    let bit0 = code - 2*floor(code/2)
-    let bit1 = floor(code/2) - 2*floor(code/4)
-    let bit2 = floor(code/4)
-    alter vcode0 dc = $&high*bit0
-    alter vcode1 dc = $&high*bit1
-    alter vcode2 dc = $&high*bit2
+foreach band 0 1
+  alter vring dc = $high*$band
+  set best_gain = -1000
+  set best_code = -1
+  foreach code 0 1 2 3 4 5 6 7
+    alter vcode0 dc = $high*($code%2)
+    alter vcode1 dc = $high*(floor($code/2)%2)
+    alter vcode2 dc = $high*floor($code/4)
     sp lin 237 1e9 60e9
 
     * input match and stability
-    let s11_db = db(S_1_1)
-    let s11_band = vecmax(s11_db[93,114])
+    let s11_band = vecmax(db(S_1_1[93,114]))
     let delta = S_1_1*S_2_2 - S_1_2*S_2_1
     let kfactor = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
     let k_state = vecmin(kfactor)
-    let gain = db(S_2_1[tone])
-    let s11_worst = max(s11_worst, s11_band)
-    let k_least = min(k_least, k_state)
-    if gain > best_gain
-      let best_gain = gain
-      let best_code = code
+    if s11_band > $s11_worst
+      set s11_worst = "$&s11_band"
+    end
+    if k_state < $k_least
+      set k_least = "$&k_state"
     end
 
     * gain at the band tone
-    let b = band
-    let c = code
-    echo "gain_b$&b""_c$&c""_db = $&gain"
-    echo "state b$&b c$&c: s11 $&s11_band dB, k $&k_state"
+    let gain = db(S_2_1[98])
+    if $band = 1
+      let gain = db(S_2_1[108])
+    end
+    if gain > $best_gain
+      set best_gain = "$&gain"
+      set best_code = $code
+    end
+    echo "gain_b{$band}_c{$code}_db = $&gain"
+    echo "state b{$band} c{$code}: s11 $&s11_band dB, k $&k_state"
     destroy
-    let code = code + 1
   end
-  echo "best_code_b$&b = $&best_code"
-  let band = band + 1
+  echo "best_code_b{$band} = $best_code"
 end
 
-let s11_db = s11_worst
-let k_min = k_least
-echo "s11_db = $&s11_db"
-echo "k_min = $&k_min"
+echo "s11_db = $s11_worst"
+echo "k_min = $k_least"
 .endc
 .end

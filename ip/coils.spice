@@ -1,37 +1,37 @@
 * Coil models
-* Every coil is an ideal L with a series R that sets its stated Q at 28 GHz.
+* Every coil is an ideal L with a series R that sets its stated Q at 28 GHz (omega 1.759e11).
 
 * load coil and ground-shield ring
 * load coil 370 pH, Q 15; ring 150 pH, Q 10; k 0.45 pulls the shorted-ring load down to about 300 pH
 .subckt load_coil top col ring_a ring_b lload=370p lring=150p k=0.45
 lload top load_mid {lload}
-rload load_mid col {2*pi*28e9*lload/15}
+rload load_mid col {1.759e11*lload/15}
 lring ring_a ring_mid {lring}
-rring ring_mid ring_b {2*pi*28e9*lring/10}
+rring ring_mid ring_b {1.759e11*lring/10}
 kload lload lring {k}
 .ends load_coil
 
 * input match coil Lb, Q 15
 .subckt base_coil a b l=250p
 lcoil a mid {l}
-rcoil mid b {2*pi*28e9*l/15}
+rcoil mid b {1.759e11*l/15}
 .ends base_coil
 
 * emitter degeneration coil Le, Q 10
 .subckt emitter_coil a b l=40p
 lcoil a mid {l}
-rcoil mid b {2*pi*28e9*l/10}
+rcoil mid b {1.759e11*l/10}
 .ends emitter_coil
 
 * output match coil, Q 15
 .subckt match_coil a b l=200p
 lcoil a mid {l}
-rcoil mid b {2*pi*28e9*l/15}
+rcoil mid b {1.759e11*l/15}
 .ends match_coil
 
 * bank ground return, Q 10
 * A floor of 1 fH stands in for lret = 0, which ngspice does not accept as an inductor.
 .subckt return_coil a b l=30p
 lcoil a mid {max(l, 1e-15)}
-rcoil mid b {2*pi*28e9*max(l, 1e-15)/10}
+rcoil mid b {1.759e11*max(l, 1e-15)/10}
 .ends return_coil

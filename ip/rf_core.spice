@@ -14,19 +14,19 @@ xbias vdd gnd core_base cas_base det_bias bias
 * input match
 * 0.4 pF blocks DC and sits in series with Lb, so both set the 27 GHz centre.
 xcin rf_in in_dc cap_cmim w=16u l=16u
-xlb in_dc base_feed base_coil l=250p
-* Q1 base stopper, a few ohms for stability at little noise cost
-xrstop base_feed q1_base gnd rppd w=4u l=0.5u
+xlb in_dc base_feed base_coil l=420p
+* Q1 base stopper, 5 ohm, for stability at little noise cost
+xrstop base_feed q1_base gnd rppd w=40u l=0.5u
 * 2 kohm isolates the bias from the input and matches the mirror reference's base resistor
 xrfeed core_base in_dc gnd rppd w=0.5u l=3.6u
 
 * amplifier
 xamp q1_base emit cas_base col gnd cascode
-xle emit gnd emitter_coil l=40p
+xle emit gnd emitter_coil l=30p
 
 * switched load
 * The ring's grounded end stands for the shield's tie to the ground plane.
-xload vdd col gnd ring_b load_coil lload=370p lring=150p k=0.45
+xload vdd col gnd ring_b load_coil lload=370p lring=150p k=0.47
 xring gnd ring_b ring_gate gnd ring_switch
 * 2 pF keeps the top of the load coil at RF ground
 xcsup vdd gnd cap_cmim w=36u l=36u
@@ -43,7 +43,7 @@ xcdrain drain_bias gnd cap_cmim w=10u l=10u
 
 * output match
 * A series MIM lifts 50 ohm to about 300 ohm at col, and the shunt coil returns rf_out to ground.
-xcout col rf_out cap_cmim w=5.5u l=5.5u
+xcout col rf_out cap_cmim w=4.5u l=4.5u
 xlout rf_out gnd match_coil l=400p
 
 * detector
