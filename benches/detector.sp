@@ -9,9 +9,9 @@ Detector slope, levels and ripple at x, both bands
 .param emf_36 = {11.25m * pow(10, -1/20)}
 .param emf_34 = {11.25m * pow(10, 1/20)}
 .param t_on = 3n
-.param t_step = 18n
-.param t_release = 26n
-.param t_end = 33n
+.param t_step = 28n
+.param t_release = 40n
+.param t_end = 55n
 
 * supplies
 vvdd vdd_src 0 {vdd}
@@ -42,7 +42,7 @@ rcode0_1 code0_1 0 1k
 rcode1_1 code1_1 0 1k
 rcode2_1 code2_1 vdd_lo 1k
 
-* compare front end on each det, x reset released late in the -34 dBm step
+* compare front end on each det, x reset released during the -34 dBm step
 vreset reset_src 0 pwl(0 {vdd_lo} {t_release} {vdd_lo} {t_release + 100p} 0)
 vreset_b reset_b_src 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd_lo})
 rreset reset_src reset_x 500
@@ -61,15 +61,16 @@ xcmp1 vdd_lo inp1 inn1 strobe swap better1 0 comparator
 save v(det0) v(det1) v(x0) v(x1)
 
 * A step of a 25th of the 28 GHz period bounds the error of the tone.
-tran 10p 33n 0 1.4p
+tran 10p 55n 0 1.4p
 
 * levels at rest, at -36 dBm and at -34 dBm, each averaged over the last nanosecond
+* Each level settles for 25 ns, because Q1's self-heating and the bias filters add a tail near 5 ns.
 meas tran rest0 avg v(det0) from=1.5n to=2.5n
 meas tran rest1 avg v(det1) from=1.5n to=2.5n
-meas tran low0 avg v(det0) from=17n to=18n
-meas tran low1 avg v(det1) from=17n to=18n
-meas tran high0 avg v(det0) from=32n to=33n
-meas tran high1 avg v(det1) from=32n to=33n
+meas tran low0 avg v(det0) from=27n to=28n
+meas tran low1 avg v(det1) from=27n to=28n
+meas tran high0 avg v(det0) from=54n to=55n
+meas tran high1 avg v(det1) from=54n to=55n
 
 * slope in mV/dB over the 2 dB step
 let slope_b0_mv_db = (low0 - high0) / 2 * 1e3
@@ -96,11 +97,11 @@ echo "det_rest_v = $&det_rest_v"
 echo "det_peak_v = $&det_peak_v"
 echo "det_swing_v = $&det_swing_v"
 
-* peak-to-peak ripple at x after the reset is released
-meas tran xmax0 max v(x0) from=29n to=33n
-meas tran xmin0 min v(x0) from=29n to=33n
-meas tran xmax1 max v(x1) from=29n to=33n
-meas tran xmin1 min v(x1) from=29n to=33n
+* peak-to-peak ripple at x over the last 2 ns, long after the reset is released
+meas tran xmax0 max v(x0) from=53n to=55n
+meas tran xmin0 min v(x0) from=53n to=55n
+meas tran xmax1 max v(x1) from=53n to=55n
+meas tran xmin1 min v(x1) from=53n to=55n
 let ripple_b0_mv = (xmax0 - xmin0) * 1e3
 let ripple_b1_mv = (xmax1 - xmin1) * 1e3
 let ripple_x_mv = ripple_b0_mv

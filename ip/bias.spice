@@ -36,6 +36,9 @@ xrbleed vb gnd gnd rppd w=1u l=140u
 xrstart vdd nstart gnd rhigh w=0.5u l=180u
 xmkick pg nstart gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsense nstart nsg gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* Hold cas_base low until the cell runs. With no sink current it rises to vdd, and Q1 then sits
+* near 1.9 V Vce, where avalanche at 85 C drives its own base and keeps 1.6 mA flowing unbiased.
+xmcasoff cas_base nstart gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * cascode base pull-down, 80 uA through a PTAT-tracking drop from vdd
 * The drop follows I R of two rppd, near 0.45 V at tt and larger when hot, as Q1 Vbe falls.
@@ -43,7 +46,7 @@ xmsense nstart nsg gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u p
 xqd2 nsk nsk nsg gnd npn13G2 Nx=1
 xmnd nsg nsg gnd gnd sg13_hv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
 xmns cas_base nsg gnd gnd sg13_hv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
-xrcas vdd cas_base gnd rppd w=1u l=12.5u
+xrcas vdd cas_base gnd rppd w=1u l=13.3u
 xccas cas_base gnd cap_cmim w=26u l=26u
 
 * core mirror reference, 0.32 mA on Nx 1 against Q1's 5 mA on Nx 10
@@ -76,6 +79,6 @@ xqt1 nsm nsm gnd gnd npn13G2 Nx=1
 xqt3 nt3 nsq det_bias gnd npn13G2 Nx=8
 * Vce 0.79 V at 2.375 V and -20 C, 0.67 V at 2.625 V and 85 C
 xqd3 vdd vdd nt3 gnd npn13G2 Nx=1
-xrctat det_bias gnd gnd rppd w=0.5u l=140u
+xrctat det_bias gnd gnd rppd w=0.5u l=186u
 xcdet det_bias gnd cap_cmim w=26u l=26u
 .ends bias

@@ -2,8 +2,8 @@
 * Every coil is an ideal L with a series R that sets its stated Q at 28 GHz (omega 1.759e11).
 
 * load coil and ground-shield ring
-* load coil 370 pH, Q 15; ring 150 pH, Q 10; k 0.45 pulls the shorted-ring load down to about 300 pH
-.subckt load_coil top col ring_a ring_b lload=370p lring=150p k=0.45
+* load coil 370 pH at Q 15 and ring 150 pH at Q 10, coupled by 0.47
+.subckt load_coil top col ring_a ring_b lload=370p lring=150p k=0.47
 lload top load_mid {lload}
 rload load_mid col {1.759e11*lload/15}
 lring ring_a ring_mid {lring}
@@ -12,19 +12,19 @@ kload lload lring {k}
 .ends load_coil
 
 * input match coil Lb, Q 15
-.subckt base_coil a b l=250p
+.subckt base_coil a b l=420p
 lcoil a mid {l}
 rcoil mid b {1.759e11*l/15}
 .ends base_coil
 
 * emitter degeneration coil Le, Q 10
-.subckt emitter_coil a b l=40p
+.subckt emitter_coil a b l=30p
 lcoil a mid {l}
 rcoil mid b {1.759e11*l/10}
 .ends emitter_coil
 
 * output match coil, Q 15
-.subckt match_coil a b l=200p
+.subckt match_coil a b l=400p
 lcoil a mid {l}
 rcoil mid b {1.759e11*l/15}
 .ends match_coil

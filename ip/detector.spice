@@ -17,7 +17,7 @@ xqdet ncol nbase gnd gnd npn13G2 Nx=1
 
 * load and two-pole filter to vdd_lo
 * The filter returns to vdd_lo, the rail of the hold capacitor, so supply steps reach x and hold alike.
-xrload vdd_lo ncol gnd rppd w=1u l=3.6u
+xrload vdd_lo ncol gnd rppd w=1u l=4.3u
 xcpole1 ncol vdd_lo cap_cmim w=18u l=18u
 xrpole2 ncol det gnd rppd w=1u l=3.6u
 xcpole2 det vdd_lo cap_cmim w=18u l=18u

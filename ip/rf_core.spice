@@ -30,6 +30,8 @@ xload vdd col gnd ring_b load_coil lload=370p lring=150p k=0.47
 xring gnd ring_b ring_gate gnd ring_switch
 * 2 pF keeps the top of the load coil at RF ground
 xcsup vdd gnd cap_cmim w=36u l=36u
+* about 500 ohm across the load trims the gain near 13 dB, which keeps the bank drains within 1.2 V at -20 dBm
+xrload vdd col gnd rppd w=1u l=1.2u
 
 * fine tuning bank
 xbank col code0 code1 code2 drain_bias bank_gnd cap_bank
@@ -42,7 +44,7 @@ xrdbot drain_bias gnd gnd rhigh w=0.5u l=15u
 xcdrain drain_bias gnd cap_cmim w=10u l=10u
 
 * output match
-* A series MIM lifts 50 ohm to about 300 ohm at col, and the shunt coil returns rf_out to ground.
+* 30 fF in series and 400 pH to ground match 50 ohm to col, and the coil also returns rf_out to ground.
 xcout col rf_out cap_cmim w=4.5u l=4.5u
 xlout rf_out gnd match_coil l=400p
 
