@@ -15,7 +15,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R1
      - Bias HBTs with a collector on vdd exceed 1.5 V of Vce at 2.625 V and 85 C.
      - serious
-     - Every HBT is kept between 0.6 V (2.375 V, -20 C) and 1.4 V (2.625 V, 85 C). The beta helper's collector returns to cas_base, the PTAT cell is cascoded and each HBT's Vce is written beside it in its block.
+     - Every HBT is kept between 0.6 V (2.375 V, -20 C) and 1.4 V (2.625 V, 85 C). Each beta helper's collector sits a diode drop below vdd, the PTAT cell is cascoded and each HBT's Vce is written beside it in its block.
      - startup bench, vce_max row at 2.625 V at every corner
    * - R2
      - With det on the positive input the comparator marks the worse code as better, so the search keeps code 7.
@@ -75,8 +75,8 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - C2
      - A search started at power-good can finish before the bias has settled, so a late code wins on rising gain.
      - serious
-     - rst_n must stay low until the band tone is present and at least 1 us after both rails reach 90%, as the datasheet states.
-     - calibrate bench, which releases rst_n exactly 1 us after both rails reach 90%
+     - rst_n must stay low until the band tone is present and at least 400 ns after both rails reach 90%, as the datasheet states. The core settles within 210 ns at every corner on the schematic, and a row of the project's own (reset_wait) keeps the start time within 300 ns.
+     - calibrate and modes benches, which release rst_n exactly 400 ns after both rails reach 90%; startup bench (reset_wait row)
    * - C3
      - A ramp from zero supplies can start the bias by capacitive injection while the start-up branch is dead.
      - serious

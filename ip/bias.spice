@@ -70,13 +70,13 @@ xqd4 vdd vdd nh2 gnd npn13G2 Nx=1
 xcbase core_base gnd cap_cmim w=26u l=26u
 
 * detector bias, PTAT squared over Vbe by a translinear loop
-* Two Nx 1 diodes at 20 uA face xqt3 (Nx 8) at Vbe over 73 kohm and the Nx 1 detector device.
+* Two Nx 1 diodes at 20 uA face xqt3 (Nx 3) at Vbe over 73 kohm and the Nx 1 detector device.
 * Vce 0.78 V at 2.375 V and -20 C, 0.66 V at 2.625 V and 85 C
 xqt2 nsq nsq nsm gnd npn13G2 Nx=1
 * Vce 0.78 V at 2.375 V and -20 C, 0.66 V at 2.625 V and 85 C
 xqt1 nsm nsm gnd gnd npn13G2 Nx=1
-* Vce 0.70 V at 2.375 V and -20 C, 1.18 V at 2.625 V and 85 C
-xqt3 nt3 nsq det_bias gnd npn13G2 Nx=8
+* Vce 0.75 V at 2.375 V and -20 C, 1.23 V at 2.625 V and 85 C
+xqt3 nt3 nsq det_bias gnd npn13G2 Nx=3
 * Vce 0.79 V at 2.375 V and -20 C, 0.67 V at 2.625 V and 85 C
 xqd3 vdd vdd nt3 gnd npn13G2 Nx=1
 xrctat det_bias gnd gnd rppd w=0.5u l=186u

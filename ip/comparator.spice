@@ -8,19 +8,33 @@ xmcbn strobe_b strobe gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p
 xmsbp swap_b swap vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsbn swap_b swap gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
+* preamplifier bias, about 20 uA
+xrpbias vdd_lo pbias gnd rhigh w=1u l=28u
+xmpbias pbias pbias gnd gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmptail ptail pbias gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+
+* preamplifier, gain about 4.5
+* Its gain divides the StrongARM's latch offset and it keeps kickback off x and hold.
+* Wide short inputs run near weak inversion for gain, because an input near vref leaves little drain headroom.
+* 12 um2 of gate each gives about 1.6 mV of offset sigma.
+xmpin1 pre_n inp ptail gnd sg13_lv_nmos w=24u l=0.5u ng=8 as=4.5p ad=3.6p ps=33u pd=26.4u
+xmpin2 pre_p inn ptail gnd sg13_lv_nmos w=24u l=0.5u ng=8 as=4.5p ad=3.6p ps=33u pd=26.4u
+xrpload1 vdd_lo pre_n gnd rhigh w=2u l=26u
+xrpload2 vdd_lo pre_p gnd rhigh w=2u l=26u
+
 * StrongARM tail
 xmtail tail strobe gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 
 * input pair
-* 8 um2 of gate each, for about 2 mV of offset sigma
-xmin1 side1 inp tail gnd sg13_lv_nmos w=8u l=1u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
-xmin2 side2 inn tail gnd sg13_lv_nmos w=8u l=1u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+xmin1 side1 pre_p tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+xmin2 side2 pre_n tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 
 * cross-coupled latch
-xmln1 outa outb side1 gnd sg13_lv_nmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmln2 outb outa side2 gnd sg13_lv_nmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmlp1 outa outb vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmlp2 outb outa vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 2 um2 each, because latch mismatch reaches the input divided only by the preamplifier gain
+xmln1 outa outb side1 gnd sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xmln2 outb outa side2 gnd sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xmlp1 outa outb vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.5u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xmlp2 outb outa vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.5u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 
 * precharge while strobe is low
 xmpa outa strobe vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

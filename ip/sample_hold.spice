@@ -4,7 +4,8 @@
 * coupling and hold capacitors
 * Bottom plate of the coupling capacitor faces det, so x and hold both see a top plate.
 xcc x det cap_cmim w=26u l=26u
-xch hold gnd cap_cmim w=26u l=26u
+* The hold bottom plate returns to vdd_lo like the detector filter, so supply steps move x and hold alike.
+xch hold vdd_lo cap_cmim w=26u l=26u
 
 * reference divider
 * Both legs are the same rhigh width, so vref tracks vdd_lo by ratio (0.92) over corners.
