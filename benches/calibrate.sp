@@ -99,7 +99,7 @@ echo "supply_ma = $&supply_ma"
 * run cost
 let points = length(time)
 echo "tran_points = $&points"
-rusage totaltime
+shell sh $ROOT/benches/cpu_seconds.sh
 
 * gain of every code on the copy, over the last 20 carrier periods of its window
 let span = 20 / tone
