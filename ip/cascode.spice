@@ -12,7 +12,8 @@ xq1 mid base emit gnd npn13G2 Nx=10
 xq2 col q2_base mid gnd npn13G2 Nx=4
 
 * cascode base decoupling and damping
-* 0.9 pF holds the base at AC ground, and 20 ohm in series damps the base loop to keep K above 1.
+* 0.9 pF holds the base at AC ground, and 20 ohm in series damps the base loop.
+* The sparams bench gives K above 28 without the resistor too, so it is margin for the drawn base wiring.
 xcdec cas_base gnd cap_cmim w=24u l=24u
 xrbase cas_base q2_base gnd rppd w=10u l=0.5u
 .ends cascode

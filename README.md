@@ -35,21 +35,27 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from the whole `signoff run signoff/lna.toml` made on a clean clone before landing (CI run of 2026-12-22). A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
 
-## Ports
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Calibrated gain at 28 GHz, tt (main_tt) | at least 8 dB | 12.17 dB | tt, lret 30 pH | met |
+| Calibrated gain, both bands (cal_gain) | at least 8 dB | 10.56 dB | ss_hot, upper band, lret 60 pH | met |
+| Cycles from rst_n to done (cal_cycles) | at most 100 | 80.9 | every run | met |
+| Calibration error, lret 0 and 60 pH (cal_error) | at most 0.5 dB | 0.13 dB | ss_hot, upper band, 60 pH | met |
+| Supply current after calibration (supply) | at most 10 mA | 6.04 mA | tt | met |
+| Noise figure at 28 GHz (nf) | at most 5.5 dB | 3.50 dB | ss_hot | met |
+| Input reflection (s11) | at most -6 dB | -8.73 dB | ff_cold | met |
+| Stability factor (k_min) | at least 1 | 8.59 | ff_cold | met |
+| Switch stress at -20 dBm (lv_stress) | at most 1.2 V | 1.18 V | ss_cold | met |
+| Start-up time (startup) | at most 1000 ns | 202 ns | ss_hot | met |
+| Largest HBT Vce at 2.625 V (vce_max) | at most 1.5 V | 1.39 V | ff_cold | met |
+| Detector slope (slope) | at least 20 mV/dB | 25.5 mV/dB | ss_hot, upper band | met |
+| Offset sigma, 30 samples (offset) | at most 6 mV | 4.55 mV | tt | met |
+| Model gain error (model_gain), p1db | | | | not built, in signoff/pending |
+| Logic bench, reset test, flow | | | | not built, in signoff/pending |
 
-| Port | Domain | Function |
-|---|---|---|
-| rf_in, rf_out | 50 ohm | input and output |
-| vdd | 2.375 to 2.625 V | core, bias, detector |
-| vdd_lo | 1.14 to 1.26 V | compare front end, comparator, drivers, logic |
-| band | vdd_lo | 0 lower band (ring open, 25.5 GHz tone), 1 upper band (ring shorted, 28 GHz tone) |
-| clk | vdd_lo | calibration clock, 100 to 250 MHz |
-| rst_n | vdd_lo | low clears both stored codes, rising edge starts a search |
-| done, code[2:0] | vdd_lo | the applied band is calibrated, applied code |
-
-rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 400 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 300 ns at every corner, and the startup bench holds that figure as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.
+The project's own rows hold the start time within 300 ns (reset_wait, 202 ns at ss_hot) and the return to a calibrated band (band_return, BAND_RETURN).
 
 ## Use
 
@@ -68,3 +74,17 @@ make test
 ```
 
 `make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
+
+## Ports
+
+| Port | Domain | Function |
+|---|---|---|
+| rf_in, rf_out | 50 ohm | input and output |
+| vdd | 2.375 to 2.625 V | core, bias, detector |
+| vdd_lo | 1.14 to 1.26 V | compare front end, comparator, drivers, logic |
+| band | vdd_lo | 0 lower band (ring open, 25.5 GHz tone), 1 upper band (ring shorted, 28 GHz tone) |
+| clk | vdd_lo | calibration clock, 100 to 250 MHz |
+| rst_n | vdd_lo | low clears both stored codes, rising edge starts a search |
+| done, code[2:0] | vdd_lo | the applied band is calibrated, applied code |
+
+rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 400 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 300 ns at every corner, and the startup bench holds that figure as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.
