@@ -4,7 +4,7 @@ Coarse-band LNA calibration from zero supplies
 * band tone and timing
 .param ftone = {band > 0.5 ? 28g : 25.5g}
 .param clock_period = {1 / 249.7meg}
-.param rst_on = 445n
+.param rst_on = 345n
 .param tone_on = {rst_on - 20n}
 
 * supplies ramp from zero, 90% at 45 ns
@@ -16,7 +16,7 @@ rvdd_lo vdd_lo_source vdd_lo 0.1
 * clock, reset and band pins
 vclk clk_source 0 pulse(0 {vdd_lo} 0 100p 100p {clock_period / 2 - 100p} {clock_period})
 rclk clk_source clk 50
-* rst_n rises exactly 400 ns after both rails reach 90%, the least the datasheet allows
+* rst_n rises exactly 300 ns after both rails reach 90%, the least the datasheet allows
 vrst rst_source 0 pwl(0 0 {rst_on} 0 {rst_on + 100p} {vdd_lo})
 rrst rst_source rst_n 1k
 vband band_source 0 dc {band * vdd_lo}
@@ -37,9 +37,9 @@ xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top lre
 
 * forced-code copy of the RF core on supplies of its own
 * ngspice cannot restart a d_cosim instance for an AC analysis after the search, so the copy
-* steps through the codes during the search, 40 ns each from 460 ns, with its own -35 dBm tone.
+* steps through the codes during the search, 40 ns each from 360 ns, with its own -35 dBm tone.
 .param window = 40n
-.param first_window = 460n
+.param first_window = 360n
 .param edge = 100p
 vcopy_vdd copy_vdd_source 0 dc {vdd}
 rcopy_vdd copy_vdd_source copy_vdd 0.1
@@ -72,9 +72,10 @@ vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(copy_i) v(copy_q) v(probe_ftone) v(probe_vdd_lo)
 
 * search from zero supplies
-* A step of a 25th of the 28 GHz period bounds the error of the tone, with trtol set back to 7.
+* A step of a 25th of the carrier period bounds the error of the tone, with trtol set back to 7.
 * The run ends 85 cycles after rst_n, since the search always takes 78, to keep its cost near 15 CPU minutes.
-tran 10p 800n 0 1.4p
+let step_limit = 1 / (25 * @vprobe_ftone[dc])
+tran 10p 700n 0 $&step_limit
 meas tran rail_lo find v(probe_vdd_lo) at=1n
 meas tran tone find v(probe_ftone) at=1n
 let half = rail_lo / 2
@@ -84,15 +85,15 @@ let cal_cycles = (t_done - t_release) * 249.7e6
 echo "cal_cycles = $&cal_cycles"
 
 * applied code after done
-meas tran level0 find v(code0) at=795n
-meas tran level1 find v(code1) at=795n
-meas tran level2 find v(code2) at=795n
+meas tran level0 find v(code0) at=695n
+meas tran level1 find v(code1) at=695n
+meas tran level2 find v(code2) at=695n
 let chosen = (level0 gt half) + 2 * (level1 gt half) + 4 * (level2 gt half)
 echo "cal_code = $&chosen"
 
 * both rails after done
-meas tran i_core avg i(vvdd) from=785n to=800n
-meas tran i_low avg i(vvdd_lo) from=785n to=800n
+meas tran i_core avg i(vvdd) from=685n to=700n
+meas tran i_low avg i(vvdd_lo) from=685n to=700n
 let supply_ma = -1000 * (i_core + i_low)
 echo "supply_ma = $&supply_ma"
 
@@ -108,7 +109,7 @@ let best_code = 0
 let chosen_gain = -1000
 let code = 0
 while code lt 8
-  let t_stop = 460e-9 + (code + 1) * 40e-9 - 2e-9
+  let t_stop = 360e-9 + (code + 1) * 40e-9 - 2e-9
   let t_start = t_stop - span
   meas tran part_i integ v(copy_i) from=$&t_start to=$&t_stop
   meas tran part_q integ v(copy_q) from=$&t_start to=$&t_stop

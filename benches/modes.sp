@@ -12,7 +12,7 @@ rvdd_lo vdd_lo_source vdd_lo 0.1
 * clock and reset
 vclk clk_source 0 pulse(0 {vdd_lo} 0 100p 100p {clock_period / 2 - 100p} {clock_period})
 rclk clk_source clk 50
-* rst_n rises 400 ns after both rails reach 90%, the least the datasheet allows
+* rst_n rises 400 ns after both rails reach 90%, 100 ns more than the datasheet asks
 vrst rst_source 0 pwl(0 0 445n 0 445.1n {vdd_lo})
 rrst rst_source rst_n 1k
 

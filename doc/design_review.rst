@@ -75,8 +75,8 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - C2
      - A search started at power-good can finish before the bias has settled, so a late code wins on rising gain.
      - serious
-     - rst_n must stay low until the band tone is present and at least 400 ns after both rails reach 90%, as the datasheet states. The core settles within 210 ns at every corner on the schematic, and a row of the project's own (reset_wait) keeps the start time within 300 ns.
-     - calibrate and modes benches, which release rst_n exactly 400 ns after both rails reach 90%; startup bench (reset_wait row)
+     - rst_n must stay low until the band tone is present and at least 300 ns after both rails reach 90%, as the datasheet states. The core settles within 210 ns at every corner on the schematic, and a row of the project's own (reset_wait) keeps the start time within 250 ns.
+     - calibrate bench, which releases rst_n exactly 300 ns after both rails reach 90% (the modes bench waits 400 ns); startup bench (reset_wait row)
    * - C3
      - A ramp from zero supplies can start the bias by capacitive injection while the start-up branch is dead.
      - serious

@@ -55,7 +55,7 @@ Every figure below comes from the schematic (no block is drawn yet) and from the
 | Model gain error (model_gain), p1db | | | | not built, in signoff/pending |
 | Logic bench, reset test, flow | | | | not built, in signoff/pending |
 
-The project's own rows hold the start time within 300 ns (reset_wait, 202 ns at ss_hot) and the return to a calibrated band (band_return, BAND_RETURN).
+The project's own rows hold the start time within 250 ns (reset_wait, 202 ns at ss_hot) and the return to a calibrated band (band_return, BAND_RETURN).
 
 ## Use
 
@@ -87,4 +87,4 @@ make test
 | rst_n | vdd_lo | low clears both stored codes, rising edge starts a search |
 | done, code[2:0] | vdd_lo | the applied band is calibrated, applied code |
 
-rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 400 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 300 ns at every corner, and the startup bench holds that figure as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.
+rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 210 ns at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.
