@@ -1,4 +1,5 @@
 Coarse-band LNA calibration from zero supplies
+.param band=1 lret=30p
 .include $ROOT/ip/lna_top.spice
 
 * band tone and timing

@@ -35,12 +35,12 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the whole `signoff run signoff/lna.toml` made on a clean clone before landing (CI run of 2026-12-22). A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
+Every figure below comes from the schematic (no block is drawn yet). The calibrate rows at lret 0 and 60 pH and the short benches come from the whole signoff run in CI on a clean clone of commit 16ae418 (2026-12-22), which releases rst_n 400 ns after the rails. That run ended SIGNOFF FAIL, because its calibrate runs at the default lret had no value for lret, so the calibrated gain at 30 pH comes from `make calibrate` runs at tt with the current 300 ns timing (band 1 and band 0). A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Calibrated gain at 28 GHz, tt (main_tt) | at least 8 dB | 12.17 dB | tt, lret 30 pH | met |
-| Calibrated gain, both bands (cal_gain) | at least 8 dB | 10.56 dB | ss_hot, upper band, lret 60 pH | met |
+| Calibrated gain, both bands (cal_gain) | at least 8 dB | 10.56 dB at lret 60 pH | ss_hot, upper band | met at lret 0 and 60 pH; lret 30 pH run at tt only |
 | Cycles from rst_n to done (cal_cycles) | at most 100 | 80.9 | every run | met |
 | Calibration error, lret 0 and 60 pH (cal_error) | at most 0.5 dB | 0.13 dB | ss_hot, upper band, 60 pH | met |
 | Supply current after calibration (supply) | at most 10 mA | 6.04 mA | tt | met |
@@ -55,7 +55,7 @@ Every figure below comes from the schematic (no block is drawn yet) and from the
 | Model gain error (model_gain), p1db | | | | not built, in signoff/pending |
 | Logic bench, reset test, flow | | | | not built, in signoff/pending |
 
-The project's own rows hold the start time within 250 ns (reset_wait, 202 ns at ss_hot) and the return to a calibrated band (band_return, BAND_RETURN).
+The project's own rows hold the start time within 250 ns (reset_wait, 202 ns at ss_hot) and the return to a calibrated band (band_return, met at tt in a `signoff sim` run of the modes bench on the files of commit 16ae418).
 
 ## Use
 
