@@ -24,7 +24,8 @@ vband band_source 0 dc {band * vdd_lo}
 rband band_source band 1k
 
 * -35 dBm tone from 50 ohm, off until the bias has settled
-vtone tone_source 0 sin(0 11.25m {ftone} {tone_on})
+.param emf = 11.25m
+vtone tone_source 0 sin(0 {emf} {ftone} {tone_on})
 rtone tone_source rf_in 50
 rload rf_out 0 50
 
@@ -54,7 +55,7 @@ vcopy_gate1 copy_gate1_source 0 pulse(0 {vdd_lo} {first_window + 2 * window} {ed
 rcopy_gate1 copy_gate1_source copy_gate1 1k
 vcopy_gate2 copy_gate2_source 0 pwl(0 0 {first_window + 4 * window} 0 {first_window + 4 * window + edge} {vdd_lo})
 rcopy_gate2 copy_gate2_source copy_gate2 1k
-vcopy_in copy_source 0 sin(0 11.25m {ftone} {first_window - 20n})
+vcopy_in copy_source 0 sin(0 {emf} {ftone} {first_window - 20n})
 rcopy_in copy_source copy_in 50
 rcopy_out copy_out 0 50
 * the compare front end's coupling capacitor loads det
@@ -68,6 +69,9 @@ bcopy_q copy_q 0 v = v(copy_out) * cos(2 * pi * ftone * (time - first_window + 2
 * parameters read back in the control section
 vprobe_ftone probe_ftone 0 dc {ftone}
 vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
+vprobe_emf probe_emf 0 dc {emf}
+vprobe_window probe_window 0 dc {window}
+vprobe_first_window probe_first_window 0 dc {first_window}
 
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(copy_i) v(copy_q) v(probe_ftone) v(probe_vdd_lo)
@@ -105,17 +109,20 @@ shell sh $ROOT/benches/cpu_seconds.sh
 
 * gain of every code on the copy, over the last 20 carrier periods of its window
 let span = 20 / tone
+let code_window = @vprobe_window[dc]
+let copy_start = @vprobe_first_window[dc]
+let tone_emf = @vprobe_emf[dc]
 let best_gain = -1000
 let best_code = 0
 let chosen_gain = -1000
 let code = 0
 while code lt 8
-  let t_stop = 360e-9 + (code + 1) * 40e-9 - 2e-9
+  let t_stop = copy_start + (code + 1) * code_window - 2e-9
   let t_start = t_stop - span
   meas tran part_i integ v(copy_i) from=$&t_start to=$&t_stop
   meas tran part_q integ v(copy_q) from=$&t_start to=$&t_stop
   let amplitude = 2 * sqrt(part_i^2 + part_q^2) / span
-  let code_gain = 20 * log10(2 * amplitude / 11.25e-3)
+  let code_gain = 20 * log10(2 * amplitude / tone_emf)
   echo "gain_code$&code = $&code_gain"
   if code_gain gt best_gain
     let best_gain = code_gain
