@@ -1,7 +1,12 @@
 * Coarse-band LNA top level
 .include $ROOT/ip/rf_core.spice
+.include $ROOT/ip/sample_hold.spice
+.include $ROOT/ip/comparator.spice
+.include $ROOT/ip/drivers.spice
 
-.subckt lna_top rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 gnd lret=30p
+* analog part, driven from the search's logic levels
+.subckt lna_analog rf_in rf_out vdd vdd_lo code0 code1 code2 ring_logic reset_logic sample_logic
++ swap_logic strobe_logic better gnd lret=30p
 
 * RF path, bias and detector
 xcore rf_in rf_out vdd vdd_lo ring_gate gate0 gate1 gate2 det gnd rf_core lret={lret}
@@ -11,6 +16,12 @@ xhold vdd_lo det reset_x sample swap x hold inp inn gnd reset_x_b sample_b swap_
 xcompare vdd_lo inp inn strobe swap better gnd comparator
 xdrive vdd_lo gnd code0 code1 code2 ring_logic reset_logic sample_logic swap_logic strobe_logic
 + gate0 gate1 gate2 ring_gate reset_x sample swap strobe reset_x_b sample_b swap_b drivers
+.ends lna_analog
+
+.subckt lna_top rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 gnd lret=30p
+
+xanalog rf_in rf_out vdd vdd_lo code0 code1 code2 ring_logic reset_logic sample_logic swap_logic
++ strobe_logic better gnd lna_analog lret={lret}
 
 * search logic, compiled from rtl/ by make
 * Bridges stand for the standard cells' input thresholds and output edges.
@@ -29,4 +40,4 @@ cwire_clk clk gnd 5f
 cwire_band band gnd 3f
 cwire_rst rst_n gnd 3f
 
-.ends
+.ends lna_top

@@ -15,15 +15,15 @@ module cal_search (
     output logic       done
 );
 
-    localparam int RESET_CYCLES = 6;
-    localparam int CODE_CYCLES = 10;
+    localparam int RESET_CYCLES = 4;
+    localparam int CODE_CYCLES = 7;
     localparam int APPLY_CYCLES = 2;
 
     // Cycle slots within one code
-    localparam int STROBE_FIRST = 4;
-    localparam int EXCHANGE = 5;
-    localparam int STROBE_SECOND = 6;
-    localparam int SAMPLE_FIRST = 7;
+    localparam int STROBE_FIRST = 2;
+    localparam int EXCHANGE = 3;
+    localparam int STROBE_SECOND = 4;
+    localparam int SAMPLE_FIRST = 5;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -150,7 +150,8 @@ module cal_search (
     assign done = !searching_pin_band && calibrated[band];
 
     // Drive the compare path only while searching
-    assign reset_x = (state == RESET_HOLD);
+    // x and hold also sit at vref while the band on the pin waits for its search, so a search starts at vref.
+    assign reset_x = (state == RESET_HOLD) || (state == IDLE && !calibrated[band_sync]);
     assign strobe = (state == STEP) && (slot == STROBE_FIRST || slot == STROBE_SECOND);
     assign swap = (state == STEP) && (slot == EXCHANGE || slot == STROBE_SECOND);
     assign sample = (state == STEP) && take && (slot >= SAMPLE_FIRST);

@@ -1,0 +1,106 @@
+Coarse-band LNA calibration search from the operating point
+
+* band tone and timing
+* The tone is on from the operating point, and rst_n rises after the detector has settled on it.
+.param ftone = {band > 0.5 ? 28g : 25.5g}
+.param clock = 249.7meg
+.param clock_period = {1 / clock}
+.param t_release = 20n
+.param emf = 11.25m
+
+* supplies, already up at the operating point
+vvdd vdd_source 0 dc {vdd}
+rvdd vdd_source vdd 0.1
+vvdd_lo vdd_lo_source 0 dc {vdd_lo}
+rvdd_lo vdd_lo_source vdd_lo 0.1
+
+* clock, reset and band pins
+vclk clk_source 0 pulse(0 {vdd_lo} {clock_period / 2} 100p 100p {clock_period / 2 - 100p} {clock_period})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd_lo})
+rrst rst_source rst_n 1k
+vband band_source 0 dc {band * vdd_lo}
+rband band_source band 1k
+
+* -35 dBm tone from 50 ohm into a 50 ohm load
+vtone tone_source 0 sin(0 {emf} {ftone})
+rtone tone_source rf_in 50
+rload rf_out 0 50
+
+* pin loads
+cdone done 0 5f
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+
+xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top lret={lret}
+
+* lines that the logic holds in reset
+* d_cosim presents zeros at the operating point, so the ring gate and the x and hold reset switches
+* are set to their reset levels there, as after a long reset.
+.ic v(xlna.xanalog.ring_gate)={band * vdd_lo} v(xlna.xanalog.reset_x)={vdd_lo} v(xlna.xanalog.reset_x_b)=0
+
+* output against the tone in quadrature
+bout_i out_i 0 v = v(rf_out) * sin(2 * pi * ftone * time)
+bout_q out_q 0 v = v(rf_out) * cos(2 * pi * ftone * time)
+
+* parameters read back in the control section
+vprobe_ftone probe_ftone 0 dc {ftone}
+vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
+vprobe_emf probe_emf 0 dc {emf}
+vprobe_clock probe_clock 0 dc {clock}
+vprobe_release probe_release 0 dc {t_release}
+
+.control
+save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
+
+* run to 62 cycles after rst_n, with a step of a 25th of the carrier period
+* The deck runs no operating point of its own, since the search's co-simulation cannot restart.
+let tone = @vprobe_ftone[dc]
+let rail_lo = @vprobe_vdd_lo[dc]
+let tone_emf = @vprobe_emf[dc]
+let clock_hz = @vprobe_clock[dc]
+let t_release = @vprobe_release[dc]
+let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
+let step_limit = 1 / (25 * tone)
+let t_end = t_release + 62 / clock_hz
+tran 10p $&t_end 0 $&step_limit
+
+let tone_ghz = tone / 1e9
+let clock_mhz = clock_hz / 1e6
+echo "tone_ghz = $&tone_ghz"
+echo "lret_ph = $&lret_ph"
+echo "clock_mhz = $&clock_mhz"
+
+* cycles from rst_n to done
+let half = rail_lo / 2
+meas tran t_rise when v(rst_n)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1 td=$&t_rise
+let cal_cycles = (t_done - t_rise) * clock_hz
+echo "cal_cycles = $&cal_cycles"
+
+* applied code after done
+let t_read = t_done + 1n
+meas tran level0 find v(code0) at=$&t_read
+meas tran level1 find v(code1) at=$&t_read
+meas tran level2 find v(code2) at=$&t_read
+let chosen = (level0 gt half) + 2 * (level1 gt half) + 4 * (level2 gt half)
+echo "cal_code = $&chosen"
+
+* gain at rf_out and current of both rails over 20 carrier periods after done
+let span = 20 / tone
+let t_stop = t_read + span
+meas tran part_i integ v(out_i) from=$&t_read to=$&t_stop
+meas tran part_q integ v(out_q) from=$&t_read to=$&t_stop
+let amplitude = 2 * sqrt(part_i^2 + part_q^2) / span
+let cal_gain_db = 20 * log10(2 * amplitude / tone_emf)
+echo "cal_gain_db = $&cal_gain_db"
+meas tran i_core avg i(vvdd) from=$&t_read to=$&t_stop
+meas tran i_low avg i(vvdd_lo) from=$&t_read to=$&t_stop
+let supply_ma = -1000 * (i_core + i_low)
+echo "supply_ma = $&supply_ma"
+
+let points = length(time)
+echo "tran_points = $&points"
+.endc
+.end
