@@ -7,7 +7,7 @@ LRET ?= 30p
 COSIM := build/cosim/cal_search.vvp
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
-.PHONY: all tools logic calibrate bench test smoke signoff clean
+.PHONY: all tools logic layout calibrate bench test smoke signoff clean
 
 all: tools logic
 
@@ -27,6 +27,14 @@ logic: $(COSIM)
 $(COSIM): $(RTL) | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s cal_search_cosim $(RTL)
+
+# Draw the cascode pair and the ring switch into build/gds, with a picture of each in layout/
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: | tools
+	$(PYTHON_EXE) layout/draw_cells.py
 
 # Calibrate one band at one corner
 calibrate: all
