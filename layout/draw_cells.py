@@ -116,6 +116,26 @@ def shapes_of(instance, name, purpose=0):
     return sorted(found, key=lambda box: (box.bottom, box.left))
 
 
+def tie_ring(top, instance, sides):
+    """Contacts and Metal1 on the sides of a device's pSD ring; returns the ring's outer and inner boxes."""
+    outer = max(shapes_of(instance, "Activ"), key=lambda box: box.area())
+    width = 0.5
+    inner = outer.enlarged(-width, -width)
+    strips = {
+        "bottom": db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.DBox(outer.left, inner.top, outer.right, outer.top),
+        "left": db.DBox(outer.left, inner.bottom + 0.2, inner.left, inner.top - 0.2),
+        "right": db.DBox(inner.right, inner.bottom + 0.2, outer.right, inner.top - 0.2),
+    }
+    for side in sides:
+        strip = strips[side]
+        fill_vias(top, "Cont", strip)
+        if side in ("left", "right"):
+            strip = db.DBox(strip.left, inner.bottom, strip.right, inner.top)
+        rect(top, "Metal1", strip.left, strip.bottom, strip.right, strip.top)
+    return outer, inner
+
+
 # Cascode pair
 
 def cascode(layout):
@@ -132,10 +152,16 @@ def cascode(layout):
     q2_base, q2_col = shapes_of(q2, "Metal1", PIN)
     q2_emit = shapes_of(q2, "Metal2")[0]
 
+    # contact both substrate rings and join them between the devices
+    # Q2's lower side stays open for the base feed, which crosses it on Metal1.
+    q1_ring, q1_inside = tie_ring(top, q1, ["bottom", "top", "left", "right"])
+    q2_ring, q2_inside = tie_ring(top, q2, ["top", "left", "right"])
+    rect(top, "Metal1", q1_inside.right, q1_inside.bottom, q2_inside.left, q1_inside.top)
+
     # Each terminal is strapped along its whole row of fingers and fed from the middle, so every finger sees
     # the same feed. Straps keep 0.4 um from the emitter bus, not the 0.24 um minimum, to cut sidewall capacitance.
     clearance = 0.4
-    strap_reach = 2.9
+    strap_top = q1_inside.top - 0.2
 
     # double Q1's emitter bus on Metal3 and Metal4
     emit = db.DBox(q1_emit.left, q1_emit.bottom, q1_emit.right, q1_emit.top)
@@ -143,14 +169,14 @@ def cascode(layout):
     port(top, "Metal4", "emit", emit)
 
     # widen Q1's base strip downward and strap it on Metal2
-    base = db.DBox(q1_base.left, q1_base.top - strap_reach / 2, q1_base.right, q1_base.top)
+    base = db.DBox(q1_base.left, q1_inside.bottom + 0.35, q1_base.right, q1_base.top)
     rect(top, "Metal1", base.left, base.bottom, base.right, base.top)
     base_strap = db.DBox(base.left, base.bottom, base.right, q1_emit.bottom - clearance)
     stack(top, base_strap, "Metal1", "Metal2")
     port(top, "Metal2", "base", base_strap)
 
     # join Q1's collector to Q2's emitter on Metal1 to Metal3
-    mid = db.DBox(q1_col.left, q1_col.bottom, q1_col.right, q1_col.bottom + strap_reach)
+    mid = db.DBox(q1_col.left, q1_col.bottom, q1_col.right, strap_top)
     rect(top, "Metal1", mid.left, mid.bottom, mid.right, q1_col.top + 1.2)
     mid_strap = db.DBox(mid.left, q1_emit.top + clearance, mid.right, mid.top)
     stack(top, db.DBox(mid.left, mid_strap.bottom, mid.right, q1_col.top + 1.2), "Metal1", "Metal2")
@@ -162,7 +188,7 @@ def cascode(layout):
     net_label(top, "Metal3", "mid", bridge)
 
     # bring Q2's collector out upward on Metal1 to Metal3
-    col = db.DBox(q2_col.left, q2_col.bottom, q2_col.right, q2_col.bottom + strap_reach)
+    col = db.DBox(q2_col.left, q2_col.bottom, q2_col.right, strap_top)
     rect(top, "Metal1", col.left, col.bottom, col.right, q2_col.top + 1.2)
     col_strap = db.DBox(col.left, q2_emit.top + clearance, col.right, col.top)
     stack(top, db.DBox(col.left, col_strap.bottom, col.right, q2_col.top + 1.2), "Metal1", "Metal2")
@@ -195,16 +221,10 @@ def cascode(layout):
     fill_vias(top, "TopVia1", landing)
     port(top, "TopMetal1", "cas_base", db.DBox(landing.left, landing.bottom, landing.right, landing.top))
 
-    # tie the substrate beside the MIM and join the tie to its bottom plate
-    tie_cell = device(layout, "ptap1", w="2u", l="20u")
-    tie_box = tie_cell.dbbox()
-    tie_x = bottom_plate.left - 1.0 - tie_box.right
-    tie_y = bottom_plate.center().y - (tie_box.top + tie_box.bottom) / 2
-    tie = place(top, tie_cell, tie_x, tie_y)
-    tie_metal = shapes_of(tie, "Metal1", PIN)[0]
-    stack(top, tie_metal, "Metal1", "Metal5")
-    rect(top, "Metal5", tie_metal.left, tie_metal.bottom, bottom_plate.left + 0.1, tie_metal.top)
-    port(top, "Metal1", "gnd", tie_metal)
+    # drop a ground strap from Q1's ring to the MIM's bottom plate
+    strap = db.DBox(bottom_plate.left + 0.5, bottom_plate.top - 1.0, bottom_plate.left + 4.5, q1_inside.bottom)
+    stack(top, strap, "Metal1", "Metal5")
+    port(top, "Metal1", "gnd", db.DBox(strap.left, q1_ring.bottom, strap.right, q1_inside.bottom))
 
     return top
 
