@@ -70,7 +70,6 @@ def fill_vias(cell, via, box):
         for row in range(rows):
             x, y = x0 + column * pitch, y0 + row * pitch
             rect(cell, via, snap(x), snap(y), snap(x) + size, snap(y) + size)
-    return columns * rows
 
 
 def snap(value, grid=0.005):
@@ -102,8 +101,8 @@ def device(layout, name, **params):
     return cell
 
 
-def place(top, cell, x, y, rotation=0, mirror=False):
-    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+def place(top, cell, x, y, rotation=0):
+    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
 
 
 def shapes_of(instance, name, purpose=0):
@@ -158,13 +157,13 @@ def cascode(layout):
     q2_ring, q2_inside = tie_ring(top, q2, ["top", "left", "right"])
     rect(top, "Metal1", q1_inside.right, q1_inside.bottom, q2_inside.left, q1_inside.top)
 
-    # Each terminal is strapped along its whole row of fingers and fed from the middle, so every finger sees
-    # the same feed. Straps keep 0.4 um from the emitter bus, not the 0.24 um minimum, to cut sidewall capacitance.
+    # Each terminal is strapped along its whole row of fingers with its port in the middle, so the fingers see
+    # alike feeds. Straps keep 0.4 um from the emitter bus, not the 0.24 um minimum, to cut sidewall capacitance.
     clearance = 0.4
     strap_top = q1_inside.top - 0.2
 
     # double Q1's emitter bus on Metal3 and Metal4
-    emit = db.DBox(q1_emit.left, q1_emit.bottom, q1_emit.right, q1_emit.top)
+    emit = q1_emit
     stack(top, emit, "Metal2", "Metal4")
     port(top, "Metal4", "emit", emit)
 
@@ -234,8 +233,8 @@ def cascode(layout):
 def multi_finger_nmos(top, layout, x, y, width, length, fingers, bar):
     """NMOS with its gates joined by a poly bar above, drains out on top and sources below.
 
-    Odd diffusion strips are drains and cross the poly bar on Metal1; even strips are sources.
-    Returns the drain bar, the source bar and the gate contact pad.
+    Odd diffusion strips are drains and cross the poly bar on Metal1, even strips are sources.
+    Returns the active area, the drain bar, the source bar and the gate contact pad.
     """
     transistor = place(top, device(layout, "nmos", w=width, l=length, ng=fingers), x, y)
     active = max(shapes_of(transistor, "Activ"), key=lambda box: box.area())
