@@ -9,7 +9,7 @@ RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
 .PHONY: all tools logic layout calibrate bench test smoke signoff clean
 
-all: tools logic
+all: tools logic layout
 
 # Check the tools before any deck runs
 tools:

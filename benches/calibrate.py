@@ -124,7 +124,8 @@ def main():
     (folder / "top.spice").write_text(top)
 
     # Search on the whole circuit, then S21 of every code
-    search = simulate("search", compose(root / "benches/calibrate_search.sp", folder, folder / "top.spice"), folder)
+    deck = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "benches/calibrate_search.sp"
+    search = simulate("search", compose(deck, folder, folder / "top.spice"), folder)
     codes = simulate("codes", compose(root / "benches/calibrate_codes.sp", folder, folder / "top.spice"), folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 

@@ -44,7 +44,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vcode1 dc = $high*(floor($code/2)%2)
   alter vcode2 dc = $high*floor($code/4)
   sp lin 1 $tone $tone
-  let gain = db(S_2_1[0])
+  let gain = db(S_2_1)
   echo "gain_code{$code}_db = $&gain"
   destroy
 end

@@ -5,7 +5,7 @@ Coarse-band LNA calibration search from the operating point
 .param ftone = {band > 0.5 ? 28g : 25.5g}
 .param clock = 249.7meg
 .param clock_period = {1 / clock}
-.param t_release = 20n
+.param t_release = 8n
 .param emf = 11.25m
 
 * supplies, already up at the operating point
@@ -54,7 +54,7 @@ vprobe_release probe_release 0 dc {t_release}
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
 
-* run to 62 cycles after rst_n, with a step of a 25th of the carrier period
+* run to 2.5 ns after the 57th cycle from rst_n, with a step of a 25th of the carrier period
 * The deck runs no operating point of its own, since the search's co-simulation cannot restart.
 let tone = @vprobe_ftone[dc]
 let rail_lo = @vprobe_vdd_lo[dc]
@@ -63,7 +63,7 @@ let clock_hz = @vprobe_clock[dc]
 let t_release = @vprobe_release[dc]
 let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
 let step_limit = 1 / (25 * tone)
-let t_end = t_release + 62 / clock_hz
+let t_end = t_release + 57 / clock_hz + 2.5n
 tran 10p $&t_end 0 $&step_limit
 
 let tone_ghz = tone / 1e9

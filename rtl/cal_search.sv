@@ -15,7 +15,7 @@ module cal_search (
     output logic       done
 );
 
-    localparam int RESET_CYCLES = 4;
+    localparam int RESET_CYCLES = 2;
     localparam int CODE_CYCLES = 7;
     localparam int APPLY_CYCLES = 2;
 
