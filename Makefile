@@ -4,10 +4,11 @@ CONFIG := signoff/lna.toml
 CORNER ?= tt
 BAND ?= 1
 LRET ?= 30p
+CLOCK ?= 249.7meg
 COSIM := build/cosim/cal_search.vvp
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
-.PHONY: all tools logic layout calibrate bench test smoke signoff clean
+.PHONY: all tools logic layout calibrate calibrate-mismatch bench test signoff clean
 
 all: tools logic layout
 
@@ -36,9 +37,13 @@ export KLAYOUT_PATH
 layout: | tools
 	$(PYTHON_EXE) layout/draw_cells.py
 
-# Calibrate one band at one corner
+# Calibrate one band at one corner (make calibrate CORNER=ss_hot BAND=0 LRET=60p CLOCK=100meg)
 calibrate: all
-	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET)
+	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET) --at clock=$(CLOCK)
+
+# Calibrate with mismatch, five fixed seeds at the typical corner
+calibrate-mismatch: all
+	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --samples 5
 
 # Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)
 bench: all

@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 CODES = range(8)
+# Conditions that a row may set, ahead of the header, whose .param then wins
+DEFAULTS = {"power_up": 0, "clock": "249.7meg"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SIMULATION_ERRORS = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|undefined parameter|"
@@ -86,6 +88,7 @@ def compose(deck, folder, top):
     """The bench deck with the header, netlist and top level ahead of its body."""
     lines = deck.read_text().split("\n")
     return "\n".join([lines[0],
+                      *(f".param {name}={value}" for name, value in DEFAULTS.items()),
                       f'.include "{os.environ["SIGNOFF_HEADER"]}"',
                       f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       f'.include "{top}"', *lines[1:]])

@@ -1,17 +1,19 @@
-Coarse-band LNA calibration search from the operating point
+Coarse-band LNA calibration search
 
 * band tone and timing
-* The tone is on from the operating point, and rst_n rises after the detector has settled on it.
+* From the operating point the tone is on at once, and rst_n rises after the detector has settled on it.
+* From zero supplies (power_up 1) rst_n rises exactly 300 ns after both rails reach 90%, the least wait
+* that the datasheet allows, and the tone starts 20 ns before it.
 .param ftone = {band > 0.5 ? 28g : 25.5g}
-.param clock = 249.7meg
 .param clock_period = {1 / clock}
-.param t_release = 8n
+.param t_release = {power_up > 0.5 ? 345n : 8n}
+.param t_tone = {power_up > 0.5 ? t_release - 20n : 0}
 .param emf = 11.25m
 
-* supplies, already up at the operating point
-vvdd vdd_source 0 dc {vdd}
+* supplies, up at the operating point or ramped from zero to 90% at 45 ns
+vvdd vdd_source 0 pwl(0 {power_up > 0.5 ? 0 : vdd} 50n {vdd})
 rvdd vdd_source vdd 0.1
-vvdd_lo vdd_lo_source 0 dc {vdd_lo}
+vvdd_lo vdd_lo_source 0 pwl(0 {power_up > 0.5 ? 0 : vdd_lo} 50n {vdd_lo})
 rvdd_lo vdd_lo_source vdd_lo 0.1
 
 * clock, reset and band pins
@@ -23,7 +25,7 @@ vband band_source 0 dc {band * vdd_lo}
 rband band_source band 1k
 
 * -35 dBm tone from 50 ohm into a 50 ohm load
-vtone tone_source 0 sin(0 {emf} {ftone})
+vtone tone_source 0 sin(0 {emf} {ftone} {t_tone})
 rtone tone_source rf_in 50
 rload rf_out 0 50
 
@@ -37,8 +39,9 @@ xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top lre
 
 * lines that the logic holds in reset
 * d_cosim presents zeros at the operating point, so the ring gate and the x and hold reset switches
-* are set to their reset levels there, as after a long reset.
-.ic v(xlna.xanalog.ring_gate)={band * vdd_lo} v(xlna.xanalog.reset_x)={vdd_lo} v(xlna.xanalog.reset_x_b)=0
+* are set to their reset levels there, as after a long reset. From zero supplies every node starts at 0.
+.ic v(xlna.xanalog.ring_gate)={power_up > 0.5 ? 0 : band * vdd_lo}
++ v(xlna.xanalog.reset_x)={power_up > 0.5 ? 0 : vdd_lo} v(xlna.xanalog.reset_x_b)=0
 
 * output against the tone in quadrature
 bout_i out_i 0 v = v(rf_out) * sin(2 * pi * ftone * time)
@@ -50,11 +53,14 @@ vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
 vprobe_emf probe_emf 0 dc {emf}
 vprobe_clock probe_clock 0 dc {clock}
 vprobe_release probe_release 0 dc {t_release}
+vprobe_power_up probe_power_up 0 dc {power_up}
 
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
 
 * run to 2.5 ns after the 57th cycle from rst_n, with a step of a 25th of the carrier period
+* From zero supplies, truncation error alone sets the step, with trtol back at 1, so the 325 ns before
+* the tone take few points. With the tone on it gives steps near a 25th of the carrier period.
 * The deck runs no operating point of its own, since the search's co-simulation cannot restart.
 let tone = @vprobe_ftone[dc]
 let rail_lo = @vprobe_vdd_lo[dc]
@@ -64,6 +70,10 @@ let t_release = @vprobe_release[dc]
 let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
 let step_limit = 1 / (25 * tone)
 let t_end = t_release + 57 / clock_hz + 2.5n
+if @vprobe_power_up[dc] > 0.5
+  let step_limit = 1n
+  set xtrtol=1
+end
 tran 10p $&t_end 0 $&step_limit
 
 let tone_ghz = tone / 1e9

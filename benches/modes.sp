@@ -1,29 +1,41 @@
-Coarse-band LNA band changes after calibration
+Coarse-band LNA band changes from the operating point
 .include $ROOT/ip/lna_top.spice
 
+* tones inside their bands, placed so that the two bands store different codes
+.param tone0 = 25g
+.param tone1 = 28.5g
+.param emf = 11.25m
 .param clock_period = {1 / 249.7meg}
 
-* supplies ramp from zero, 90% at 45 ns
-vvdd vdd_source 0 pwl(0 0 50n {vdd})
+* sequence
+* The band 1 search starts from reset and is changed to band 0 during code 2. Band 0 then searches,
+* band 1 searches again from code 0, and band 0 returns with both tones off.
+.param t_release = 8n
+.param t_change0 = {t_release + 14 * clock_period}
+.param t_change1 = {t_change0 + 58 * clock_period}
+.param t_return = {t_change1 + 58 * clock_period}
+.param t_end = {t_return + 8 * clock_period}
+
+* supplies, up at the operating point
+vvdd vdd_source 0 dc {vdd}
 rvdd vdd_source vdd 0.1
-vvdd_lo vdd_lo_source 0 pwl(0 0 50n {vdd_lo})
+vvdd_lo vdd_lo_source 0 dc {vdd_lo}
 rvdd_lo vdd_lo_source vdd_lo 0.1
 
-* clock and reset
-vclk clk_source 0 pulse(0 {vdd_lo} 0 100p 100p {clock_period / 2 - 100p} {clock_period})
+* clock, reset and band pins
+vclk clk_source 0 pulse(0 {vdd_lo} {clock_period / 2} 100p 100p {clock_period / 2 - 100p} {clock_period})
 rclk clk_source clk 50
-* rst_n rises 400 ns after both rails reach 90%, 100 ns more than the datasheet asks
-vrst rst_source 0 pwl(0 0 445n 0 445.1n {vdd_lo})
+vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd_lo})
 rrst rst_source rst_n 1k
-
-* band 0, then band 1 at 790 ns, then band 0 again at 1135 ns, each 85 cycles after its search began
-vband band_source 0 pwl(0 0 790n 0 790.1n {vdd_lo} 1135n {vdd_lo} 1135.1n 0)
+vband band_source 0 pwl(0 {vdd_lo} {t_change0} {vdd_lo} {t_change0 + 100p} 0
++ {t_change1} 0 {t_change1 + 100p} {vdd_lo} {t_return} {vdd_lo} {t_return + 100p} 0)
 rband band_source band 1k
 
-* band tones from 50 ohm, -35 dBm each, none after 1135 ns
-venv_low env_low 0 pwl(0 0 425n 0 425.1n 1 790n 1 790.1n 0)
-venv_high env_high 0 pwl(0 0 790n 0 790.1n 1 1135n 1 1135.1n 0)
-btone tone_source 0 v = 11.25m * (v(env_low) * sin(2 * pi * 25.5g * time) + v(env_high) * sin(2 * pi * 28g * time))
+* -35 dBm tone of the band on the pin, none after the return
+venv0 env0 0 pwl(0 0 {t_change0} 0 {t_change0 + 100p} 1 {t_change1} 1 {t_change1 + 100p} 0)
+venv1 env1 0 pwl(0 1 {t_change0} 1 {t_change0 + 100p} 0 {t_change1} 0 {t_change1 + 100p} 1
++ {t_return} 1 {t_return + 100p} 0)
+btone tone_source 0 v = emf * (v(env0) * sin(2 * pi * tone0 * time) + v(env1) * sin(2 * pi * tone1 * time))
 rtone tone_source rf_in 50
 rload rf_out 0 50
 
@@ -35,46 +47,85 @@ ccode2 code2 0 5f
 
 xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top
 
+* lines that the logic holds in reset
+* d_cosim presents zeros at the operating point, so the ring gate and the x and hold reset switches
+* are set to their reset levels there, as after a long reset.
+.ic v(xlna.xanalog.ring_gate)={vdd_lo} v(xlna.xanalog.reset_x)={vdd_lo} v(xlna.xanalog.reset_x_b)=0
+
+* parameters read back in the control section
 vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
+vprobe_tone1 probe_tone1 0 dc {tone1}
+vprobe_period probe_period 0 dc {clock_period}
+vprobe_change0 probe_change0 0 dc {t_change0}
+vprobe_change1 probe_change1 0 dc {t_change1}
+vprobe_return probe_return 0 dc {t_return}
+vprobe_end probe_end 0 dc {t_end}
 
 .control
-save v(done) v(code0) v(code1) v(code2) v(xlna.strobe) v(xlna.sample) v(probe_vdd_lo)
+save v(done) v(code0) v(code1) v(code2) v(xlna.xanalog.strobe) v(xlna.xanalog.sample)
 
-tran 10p 1.19u 0 1.4p
-meas tran rail_lo find v(probe_vdd_lo) at=1n
+* step of a 25th of the higher tone's period
+let rail_lo = @vprobe_vdd_lo[dc]
+let period = @vprobe_period[dc]
+let t_change0 = @vprobe_change0[dc]
+let t_change1 = @vprobe_change1[dc]
+let t_return = @vprobe_return[dc]
+let t_end = @vprobe_end[dc]
+let step_limit = 1 / (25 * @vprobe_tone1[dc])
+tran 10p $&t_end 0 $&step_limit
 let half = rail_lo / 2
 
-* code of each band after its search
-meas tran low0 find v(code0) at=785n
-meas tran low1 find v(code1) at=785n
-meas tran low2 find v(code2) at=785n
+* no band flagged after the aborted band 1 search
+let t_read = t_change0 + 4 * period
+meas tran done_aborted find v(done) at=$&t_read
+let t_read = t_change1 + 1n
+meas tran done_reselected find v(done) at=$&t_read
+
+* band 0's code after its search
+let t_read = t_change1 - 1n
+meas tran low0 find v(code0) at=$&t_read
+meas tran low1 find v(code1) at=$&t_read
+meas tran low2 find v(code2) at=$&t_read
+meas tran done_low find v(done) at=$&t_read
 let band0_code = (low0 gt half) + 2 * (low1 gt half) + 4 * (low2 gt half)
-meas tran high0 find v(code0) at=1130n
-meas tran high1 find v(code1) at=1130n
-meas tran high2 find v(code2) at=1130n
-let band1_code = (high0 gt half) + 2 * (high1 gt half) + 4 * (high2 gt half)
 echo "band0_code = $&band0_code"
+
+* band 1's code after its search from code 0
+let t_read = t_return - 1n
+meas tran high0 find v(code0) at=$&t_read
+meas tran high1 find v(code1) at=$&t_read
+meas tran high2 find v(code2) at=$&t_read
+meas tran done_high find v(done) at=$&t_read
+let band1_code = (high0 gt half) + 2 * (high1 gt half) + 4 * (high2 gt half)
 echo "band1_code = $&band1_code"
 
-* state after the return to band 0
-meas tran back0 find v(code0) at=1185n
-meas tran back1 find v(code1) at=1185n
-meas tran back2 find v(code2) at=1185n
-meas tran done_back find v(done) at=1185n
-meas tran done_low find v(done) at=785n
-meas tran done_high find v(done) at=1130n
+* state after the return to band 0 with the tones off
+let t_read = t_end - 1n
+meas tran back0 find v(code0) at=$&t_read
+meas tran back1 find v(code1) at=$&t_read
+meas tran back2 find v(code2) at=$&t_read
+meas tran done_back find v(done) at=$&t_read
 let return_code = (back0 gt half) + 2 * (back1 gt half) + 4 * (back2 gt half)
 echo "return_code = $&return_code"
 
 * strobe and sample after the return
-meas tran strobe_peak max v(xlna.strobe) from=1137n to=1190n
-meas tran sample_peak max v(xlna.sample) from=1137n to=1190n
+let t_quiet = t_return + 1n
+meas tran strobe_peak max v(xlna.xanalog.strobe) from=$&t_quiet to=$&t_end
+meas tran sample_peak max v(xlna.xanalog.sample) from=$&t_quiet to=$&t_end
 echo "strobe_after_v = $&strobe_peak"
 echo "sample_after_v = $&sample_peak"
 
+* figures of the sequence
+let aborted_clean = (done_aborted lt half) * (done_reselected lt half) * (done_high gt half)
 let quiet = (strobe_peak lt half) * (sample_peak lt half)
 let dones = (done_low gt half) * (done_high gt half) * (done_back gt half)
 let band0_restored = (return_code eq band0_code) * quiet * dones
+let codes_differ = band0_code ne band1_code
+echo "aborted_clean = $&aborted_clean"
 echo "band0_restored = $&band0_restored"
+echo "codes_differ = $&codes_differ"
+let points = length(time)
+echo "tran_points = $&points"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
