@@ -38,10 +38,15 @@ ccode2 code2 0 5f
 xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top lret={lret}
 
 * lines that the logic holds in reset
-* d_cosim presents zeros at the operating point, so the ring gate and the x and hold reset switches
-* are set to their reset levels there, as after a long reset. From zero supplies every node starts at 0.
+* d_cosim presents zeros at the operating point, and the drivers take most lines inverted, so every
+* driver output is set to its reset level there, as after a long reset. From zero supplies every
+* node starts at 0.
+.param held = {power_up > 0.5 ? 0 : vdd_lo}
 .ic v(xlna.xanalog.ring_gate)={power_up > 0.5 ? 0 : band * vdd_lo}
-+ v(xlna.xanalog.reset_x)={power_up > 0.5 ? 0 : vdd_lo} v(xlna.xanalog.reset_x_b)=0
++ v(xlna.xanalog.gate0)=0 v(xlna.xanalog.gate1)=0 v(xlna.xanalog.gate2)=0 v(xlna.xanalog.strobe)=0
++ v(xlna.xanalog.reset_x)={held} v(xlna.xanalog.reset_x_b)=0
++ v(xlna.xanalog.sample)=0 v(xlna.xanalog.sample_b)={held}
++ v(xlna.xanalog.swap)=0 v(xlna.xanalog.swap_b)={held}
 
 * output against the tone in quadrature
 bout_i out_i 0 v = v(rf_out) * sin(2 * pi * ftone * time)
@@ -58,7 +63,7 @@ vprobe_power_up probe_power_up 0 dc {power_up}
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
 
-* run to 2.5 ns after the 57th cycle from rst_n, with a step of a 25th of the carrier period
+* run to 2.5 ns after the 49th cycle from rst_n, with a step of a 25th of the carrier period
 * From zero supplies, truncation error alone sets the step, with trtol back at 1, so the 325 ns before
 * the tone take few points. With the tone on it gives steps near a 25th of the carrier period.
 * The deck runs no operating point of its own, since the search's co-simulation cannot restart.
@@ -69,7 +74,7 @@ let clock_hz = @vprobe_clock[dc]
 let t_release = @vprobe_release[dc]
 let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
 let step_limit = 1 / (25 * tone)
-let t_end = t_release + 57 / clock_hz + 2.5n
+let t_end = t_release + 49 / clock_hz + 2.5n
 if @vprobe_power_up[dc] > 0.5
   let step_limit = 1n
   set xtrtol=1

@@ -12,8 +12,8 @@ Coarse-band LNA band changes from the operating point
 * band 1 searches again from code 0, and band 0 returns with both tones off.
 .param t_release = 8n
 .param t_change0 = {t_release + 14 * clock_period}
-.param t_change1 = {t_change0 + 58 * clock_period}
-.param t_return = {t_change1 + 58 * clock_period}
+.param t_change1 = {t_change0 + 52 * clock_period}
+.param t_return = {t_change1 + 52 * clock_period}
 .param t_end = {t_return + 8 * clock_period}
 
 * supplies, up at the operating point
@@ -48,9 +48,13 @@ ccode2 code2 0 5f
 xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top
 
 * lines that the logic holds in reset
-* d_cosim presents zeros at the operating point, so the ring gate and the x and hold reset switches
-* are set to their reset levels there, as after a long reset.
-.ic v(xlna.xanalog.ring_gate)={vdd_lo} v(xlna.xanalog.reset_x)={vdd_lo} v(xlna.xanalog.reset_x_b)=0
+* d_cosim presents zeros at the operating point, and the drivers take most lines inverted, so every
+* driver output is set to its reset level there, as after a long reset.
+.ic v(xlna.xanalog.ring_gate)={vdd_lo}
++ v(xlna.xanalog.gate0)=0 v(xlna.xanalog.gate1)=0 v(xlna.xanalog.gate2)=0 v(xlna.xanalog.strobe)=0
++ v(xlna.xanalog.reset_x)={vdd_lo} v(xlna.xanalog.reset_x_b)=0
++ v(xlna.xanalog.sample)=0 v(xlna.xanalog.sample_b)={vdd_lo}
++ v(xlna.xanalog.swap)=0 v(xlna.xanalog.swap_b)={vdd_lo}
 
 * parameters read back in the control section
 vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}

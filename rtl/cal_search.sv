@@ -16,8 +16,8 @@ module cal_search (
 );
 
     localparam int RESET_CYCLES = 2;
-    localparam int CODE_CYCLES = 7;
-    localparam int APPLY_CYCLES = 2;
+    localparam int CODE_CYCLES = 6;
+    localparam int APPLY_CYCLES = 1;
 
     // Cycle slots within one code
     localparam int STROBE_FIRST = 2;

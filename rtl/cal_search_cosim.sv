@@ -4,7 +4,7 @@
 // d_cosim maps the first node of each XSPICE list to the vector's top bit
 module cal_search_cosim (
     input  logic [3:0] pins_in,
-    output logic [8:0] pins_out
+    output logic [16:0] pins_out
 );
 
     logic clk;
@@ -20,7 +20,9 @@ module cal_search_cosim (
     logic done;
 
     assign {clk, rst_n, band, better} = pins_in;
-    assign pins_out = {code, ring_on, reset_x, sample, swap, strobe, done};
+    // The drivers take each line in the inverse polarity, and the switch pairs in both
+    assign pins_out = {code, ring_on, reset_x, sample, swap, strobe, done,
+                       ~code, ~ring_on, ~reset_x, ~sample, ~swap, ~strobe};
 
     cal_search search (
         .clk(clk),

@@ -105,7 +105,7 @@ module logic_smoke_tb;
         #1;
         check("aborted upper search left no flag", !done);
         wait_done(cycles);
-        check("new upper search restarts and finds code 3", done && code == 3 && cycles >= 55);
+        check("new upper search restarts and finds code 3", done && code == 3 && cycles >= 45);
 
         // Read an unknown decision as not better
         rst_n = 0;
