@@ -40,8 +40,8 @@ save v(vdd) v(vdd_lo) l.xcore.xload.lload#branch l.xheld.xload.lload#branch v(xc
 + v(xcore.xbias.pg) v(xcore.xbias.na) v(xcore.xbias.nac) v(xcore.xbias.vb) v(xcore.xbias.nbc)
 + v(xcore.xbias.nptat) v(xcore.xbias.nh1) v(xcore.xbias.nsk) v(xcore.xbias.nsg) v(xcore.xbias.nrc)
 + v(xcore.xbias.nre) v(xcore.xbias.nref) v(xcore.xbias.nh2) v(xcore.core_base) v(xcore.cas_base)
-+ v(xcore.xbias.nsq) v(xcore.xbias.nsm) v(xcore.xbias.nt3) v(xcore.det_bias)
-+ v(xcore.xamp.mid) v(xcore.emit) v(xcore.xdet.ncol)
++ v(xcore.xbias.nsq) v(xcore.det_bias) v(xcore.xbias.ndr)
++ v(xcore.xamp.mid) v(xcore.emit) v(xcore.xdet.nc) v(xcore.xdet.ne) v(xcore.xdet.nm) v(xcore.xdet.nsink)
 tran 0.5n 3u 0 1n
 
 * find when both supplies reach 90 %
@@ -107,7 +107,7 @@ if final_ramp > 1e-3
 end
 
 * largest settled Vce of every HBT: bias, cascode pair, detector
-let vce = vector(18)
+let vce = vector(17)
 let vce[0] = v(xcore.xbias.nac)[last]
 let vce[1] = v(xcore.xbias.na)[last] - v(xcore.xbias.nac)[last]
 let vce[2] = v(xcore.xbias.nbc)[last] - v(xcore.xbias.nptat)[last]
@@ -119,13 +119,12 @@ let vce[7] = v(xcore.xbias.nrc)[last] - v(xcore.xbias.nre)[last]
 let vce[8] = v(xcore.xbias.nref)[last] - v(xcore.xbias.nrc)[last]
 let vce[9] = v(xcore.xbias.nh2)[last] - v(xcore.core_base)[last]
 let vce[10] = v(vdd)[last] - v(xcore.xbias.nh2)[last]
-let vce[11] = v(xcore.xbias.nsq)[last] - v(xcore.xbias.nsm)[last]
-let vce[12] = v(xcore.xbias.nsm)[last]
-let vce[13] = v(xcore.xbias.nt3)[last] - v(xcore.det_bias)[last]
-let vce[14] = v(vdd)[last] - v(xcore.xbias.nt3)[last]
+let vce[11] = v(xcore.xbias.nsq)[last] - v(xcore.det_bias)[last]
+let vce[12] = v(xcore.det_bias)[last] - v(xcore.xbias.ndr)[last]
+let vce[13] = v(xcore.xdet.nc)[last] - v(xcore.xdet.ne)[last]
+let vce[14] = v(xcore.xdet.nm)[last] - v(xcore.xdet.nsink)[last]
 let vce[15] = v(xcore.xamp.mid)[last] - v(xcore.emit)[last]
 let vce[16] = v(xcore.col)[last] - v(xcore.xamp.mid)[last]
-let vce[17] = v(xcore.xdet.ncol)[last]
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
 echo "vce_max_v = $&vce_max_v"

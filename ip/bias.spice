@@ -69,16 +69,13 @@ xqh2 nh2 nref core_base gnd npn13G2 Nx=1
 xqd4 vdd vdd nh2 gnd npn13G2 Nx=1
 xcbase core_base gnd cap_cmim w=26u l=26u
 
-* detector bias, PTAT squared over Vbe by a translinear loop
-* Two Nx 1 diodes at 20 uA face xqt3 (Nx 3) at Vbe over 73 kohm and the Nx 1 detector device.
+* detector bias, replica of the rectifier
+* Nx 2 over 500 ohm at the PTAT unit sets the Nx 1 rectifier over its 1 kohm at half the unit current
+* (12 uA at 27 C). Keep both resistors the same rppd length, and change them together.
 * Vce 0.78 V at 2.375 V and -20 C, 0.66 V at 2.625 V and 85 C
-xqt2 nsq nsq nsm gnd npn13G2 Nx=1
+xqds nsq nsq det_bias gnd npn13G2 Nx=2
 * Vce 0.78 V at 2.375 V and -20 C, 0.66 V at 2.625 V and 85 C
-xqt1 nsm nsm gnd gnd npn13G2 Nx=1
-* Vce 0.75 V at 2.375 V and -20 C, 1.23 V at 2.625 V and 85 C
-xqt3 nt3 nsq det_bias gnd npn13G2 Nx=3
-* Vce 0.79 V at 2.375 V and -20 C, 0.67 V at 2.625 V and 85 C
-xqd3 vdd vdd nt3 gnd npn13G2 Nx=1
-xrctat det_bias gnd gnd rppd w=0.5u l=186u
+xqdr det_bias det_bias ndr gnd npn13G2 Nx=2
+xrdr ndr gnd gnd rppd w=1u l=1.92u
 xcdet det_bias gnd cap_cmim w=26u l=26u
 .ends bias

@@ -1,26 +1,52 @@
 * Detector
-.subckt detector vdd vdd_lo rf det_bias det gnd
+.subckt detector vdd vdd_lo rf det_bias det band gnd
 
 * collector tap
-* 20 fF against about 6 fF at the base takes three quarters of the collector swing. The pair loads col
-* with under 5 fF in series, about 2 fF more than a 5 fF tap, so the band moves by under 1%.
-xctap rf nbase cap_cmim w=3.6u l=3.6u
+* 32 fF against about 8 fF at the base passes 0.8 of the collector swing and loads col with about
+* 6.4 fF in series, the same in both bands.
+xctap rf nbase cap_cmim w=4.6u l=4.6u
 
 * base feed
-* 5 kohm is twenty times the base reactance at 28 GHz, so the tap is barely loaded.
-xrbase nfeed nbase gnd rppd w=0.5u l=9u
-xrfeed det_bias nfeed gnd rppd w=0.5u l=9u
-xcfeed nfeed gnd cap_cmim w=12u l=12u
+xrbase det_bias nbase gnd rppd w=0.5u l=19.2u
 
-* squaring device, resting current set by det_bias
-* Vce 0.90 V at 2.375 V and -20 C, 0.73 V at 2.625 V and 85 C
-xqdet ncol nbase gnd gnd npn13G2 Nx=1
+* rectifier, biased at half the PTAT unit by the replica in the bias
+* The emitter capacitor makes the device peak-detect, and 1 kohm keeps its current rising about
+* linearly once the base swing passes a few VT.
+* Vce 1.03 V at 2.375 V and -20 C, 1.24 V at 2.625 V and 85 C
+xqdet nc nbase ne gnd npn13G2 Nx=1
+xre ne gnd gnd rppd w=0.5u l=1.92u
+xce ne gnd cap_cmim w=14u l=14u
 
-* load and two-pole filter to vdd_lo
-* The filter returns to vdd_lo, the rail of the hold capacitor, so supply steps reach x and hold alike.
-* Near 0.13 mA the diffusion capacitance is small, so more of the base swing reaches the junction.
-xrload vdd_lo ncol gnd rppd w=1u l=10u
-xcpole1 ncol vdd_lo cap_cmim w=11.8u l=11.8u
-xrpole2 ncol det gnd rppd w=1u l=3.6u
-xcpole2 det vdd_lo cap_cmim w=18u l=18u
+* collector cascode
+* The gate sits at 0.6 vdd, so the rectifier's collector stays near 1.1 V whatever the level at det.
+xmcas np ngate nc gnd sg13_lv_nmos w=20u l=0.3u ng=4 as=3.6p ad=3p ps=24.4u pd=21u
+xrgate1 vdd ngate gnd rppd w=0.5u l=304u
+xrgate2 ngate gnd gnd rppd w=0.5u l=465u
+xcgate ngate gnd cap_cmim w=10u l=10u
+
+* PMOS mirror, times 2
+* Short, narrow devices keep the mirror pole well under a nanosecond at 10 uA, because det must
+* settle within two clock cycles of a code change.
+xmp1 np np vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=0.8p ad=0.6p ps=6.4u pd=4.6u
+xmp2 nm np vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=1.6p ad=1.2p ps=12.8u pd=9.2u
+
+* level shift and output mirror
+* The diode lifts the mirror input, so xmp2 keeps its source-drain voltage under 1.2 V.
+* Vce 0.80 V at 2.375 V and -20 C, 0.69 V at 2.625 V and 85 C
+xqlift nm nm nsink gnd npn13G2 Nx=1
+xmsink nsink nsink gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* band-switched output, times 6 in the lower band and 22 in the upper
+* The open ring gives the lower band about 5 dB more collector swing, so the upper band's extra
+* fingers are switched in by band (the ring gate) instead of loading col with a switched tap.
+xmlow det nsink gnd gnd sg13_hv_nmos w=12u l=0.5u ng=3 as=2.4p ad=2.4p ps=16.8u pd=16.8u
+xmhigh nhigh nsink gnd gnd sg13_hv_nmos w=32u l=0.5u ng=8 as=6p ad=6p ps=42u pd=42u
+xmband det band nhigh gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=1.6p ad=1.2p ps=12.8u pd=9.2u
+
+* load and filter to vdd_lo
+* rsil rises by about 0.3 %/K, so with the PTAT rest current the resting drop grows nearly as T
+* squared and offsets the fall of the square-law gain with temperature. The filter returns to
+* vdd_lo, the rail of the hold capacitor, so supply steps reach x and hold alike.
+xrload vdd_lo det gnd rsil w=0.5u l=130u
+xcfilter det vdd_lo cap_cmim w=12.6u l=12.6u
 .ends detector

@@ -49,7 +49,7 @@ xcout col rf_out cap_cmim w=4.5u l=4.5u
 xlout rf_out gnd match_coil l=400p
 
 * detector
-xdet vdd vdd_lo col det_bias det gnd detector
+xdet vdd vdd_lo col det_bias det ring_gate gnd detector
 
 * estimated wire loads: cascode
 cw_base q1_base gnd 4f
