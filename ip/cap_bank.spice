@@ -1,22 +1,57 @@
 * Capacitor bank
-.subckt cap_bank col code0 code1 code2 drain_bias bank_gnd
 
-* bit 0, 8 fF
-* Each switch's Coff is about 1.4 times its series MIM, for an on-off ratio near 1.7 and an off-state drain swing under half the collector swing.
-xc0 col drain0 cap_cmim w=2.3u l=2.3u
-xm0 drain0 gate0 bank_gnd bank_gnd sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.6u pd=23u
-xrg0 code0 gate0 bank_gnd rppd w=0.5u l=9u
-xrd0 drain_bias drain0 bank_gnd rhigh w=0.5u l=15u
+* unit branch
+* The layout repeats this unit 1, 2 and 4 times for bits 0, 1 and 2.
+.subckt bank_unit col gate_top gate_bot bias bank_gnd
 
-* bit 1, 16 fF
-xc1 col drain1 cap_cmim w=3.25u l=3.25u
-xm1 drain1 gate1 bank_gnd bank_gnd sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.7u pd=46.1u
-xrg1 code1 gate1 bank_gnd rppd w=0.5u l=9u
-xrd1 drain_bias drain1 bank_gnd rhigh w=0.5u l=15u
+* series MIM, 18.9 fF
+* The branch is 18.6 fF on and 7.1 fF off at tt, an on-off ratio of 2.5 to 2.7 over the corners.
+xcs col drain cap_cmim w=3.5u l=3.5u
 
-* bit 2, 32 fF
-xc2 col drain2 cap_cmim w=4.6u l=4.6u
-xm2 drain2 gate2 bank_gnd bank_gnd sg13_lv_nmos w=80u l=0.13u ng=32 as=15.9p ad=15.2p ps=97.8u pd=92.2u
-xrg2 code2 gate2 bank_gnd rppd w=0.5u l=9u
-xrd2 drain_bias drain2 bank_gnd rhigh w=0.5u l=15u
+* switch stack
+* The middle node sits near AC ground through its junctions, so the upper device sets the off
+* capacitance and the lower one is four times wider to cut the on resistance.
+xmtop drain gate_top mid bank_gnd sg13_lv_nmos w=28u l=0.13u ng=8
++ ad=5.32p pd=31.04u as=6.37p ps=38.64u
+xmbot mid gate_bot bank_gnd bank_gnd sg13_lv_nmos w=112u l=0.13u ng=32
++ ad=21.28p pd=124.16u as=22.33p ps=131.76u
+
+* drain and middle feeds
+* The middle node carries almost no RF, so its feed is half the drain's to recharge faster.
+xrdrain bias drain bank_gnd rhigh w=0.5u l=2.99u
+xrmid bias mid bank_gnd rhigh w=0.5u l=1.45u
+.ends bank_unit
+
+.subckt cap_bank col code0 code1 code2 vdd_lo bank_gnd
+
+* bit 0
+* Each bit has its own 0.45 V divider, so an on bit cannot pull down an off one, and the dividers
+* and gate feeds scale with the number of units. Per unit the divider is 10 kohm and the gate feeds
+* 12 and 3 kohm against about 46 and 180 fF of gate (0.55 ns). 8 ns after a code change the
+* collector swing is within 0.025 dB of its final value at ss_cold, with 1 kohm driving each line.
+* The lines carry about 0.23, 0.45 and 0.9 pF of gate, so the driver's resistance adds to the gate
+* time constant.
+xrtop0 vdd_lo bias0 bank_gnd rhigh w=0.5u l=8.14u
+xrbot0 bias0 bank_gnd bank_gnd rhigh w=0.5u l=4.84u
+xrgtop0 code0 gate_top0 bank_gnd rhigh w=0.5u l=3.6u
+xrgbot0 code0 gate_bot0 bank_gnd rppd w=0.5u l=5.63u
+xu0 col gate_top0 gate_bot0 bias0 bank_gnd bank_unit
+
+* bit 1
+xrtop1 vdd_lo bias1 bank_gnd rhigh w=0.5u l=4.02u
+xrbot1 bias1 bank_gnd bank_gnd rhigh w=0.5u l=2.37u
+xrgtop1 code1 gate_top1 bank_gnd rhigh w=0.5u l=1.75u
+xrgbot1 code1 gate_bot1 bank_gnd rppd w=0.5u l=2.68u
+xu1a col gate_top1 gate_bot1 bias1 bank_gnd bank_unit
+xu1b col gate_top1 gate_bot1 bias1 bank_gnd bank_unit
+
+* bit 2
+xrtop2 vdd_lo bias2 bank_gnd rhigh w=0.5u l=1.96u
+xrbot2 bias2 bank_gnd bank_gnd rhigh w=0.5u l=1.14u
+xrgtop2 code2 gate_top2 bank_gnd rhigh w=1u l=1.9u
+xrgbot2 code2 gate_bot2 bank_gnd rppd w=0.5u l=1.2u
+xu2a col gate_top2 gate_bot2 bias2 bank_gnd bank_unit
+xu2b col gate_top2 gate_bot2 bias2 bank_gnd bank_unit
+xu2c col gate_top2 gate_bot2 bias2 bank_gnd bank_unit
+xu2d col gate_top2 gate_bot2 bias2 bank_gnd bank_unit
 .ends cap_bank

@@ -26,35 +26,26 @@ xle emit gnd emitter_coil l=30p
 
 * switched load
 * The ring's grounded end stands for the shield's tie to the ground plane.
-xload vdd col gnd ring_b load_coil lload=370p lring=150p k=0.47
-xring gnd ring_b ring_gate gnd ring_switch
+* 203 pH at a coupling of 0.42 puts both band tones on code 3 at tt with 30 pH of ground return,
+* and keeps the best code within 1 to 6 over the corners and 0 to 60 pH.
+xload vdd col gnd ring_b load_coil lload=203p lring=150p k=0.42
+xring gnd ring_b ring_gate vdd_lo gnd ring_switch
 * 2 pF keeps the top of the load coil at RF ground
 xcsup vdd gnd cap_cmim w=36u l=36u
-* about 500 ohm across the load trims the gain near 13 dB, which keeps the bank drains within 1.2 V at -20 dBm
-xrload vdd col gnd rppd w=1u l=1.2u
 
 * fine tuning bank
-xbank col code0 code1 code2 drain_bias bank_gnd cap_bank
+xbank col code0 code1 code2 vdd_lo bank_gnd cap_bank
 xret bank_gnd gnd return_coil l={lret}
 
-* bank drain bias, 0.45 V from vdd_lo
-* Same width on both legs, so the ratio holds over corners while drawing under 10 uA.
-xrdtop vdd_lo drain_bias gnd rhigh w=0.5u l=25u
-xrdbot drain_bias gnd gnd rhigh w=0.5u l=15u
-xcdrain drain_bias gnd cap_cmim w=10u l=10u
-
 * output match
-* 30 fF in series and 400 pH to ground match 50 ohm to col, and the coil also returns rf_out to ground.
-xcout col rf_out cap_cmim w=4.5u l=4.5u
+* 55 fF in series and 400 pH to ground load col with about 290 ohm in the lower band and 225 ohm
+* in the upper. With no resistor across the load coil, this loading alone keeps the switches
+* within 1.1 V at -20 dBm. The coil also returns rf_out to ground.
+xcout col rf_out cap_cmim w=6u l=6u
 xlout rf_out gnd match_coil l=400p
 
 * detector
 xdet vdd vdd_lo col det_bias det gnd detector
-
-* estimated wire loads: cascode
-cw_base q1_base gnd 4f
-cw_emit emit gnd 3f
-cw_col col gnd 6f
 
 * estimated wire loads: ring_switch
 cw_ring ring_b gnd 4f

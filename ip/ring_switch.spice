@@ -1,15 +1,22 @@
 * Ring switch
-.subckt ring_switch ring_a ring_b gate gnd
+.subckt ring_switch ring_a ring_b gate vdd_lo gnd
 
-* gate feed
-* 5 kohm lets the gate follow the ring at RF, which lowers the off-state Vdg and the on-state loss.
-xrgate gate gate_in gnd rppd w=0.5u l=9u
+* series MIM
+* 2.4 pF (2.4 ohm at 28 GHz) barely changes the shorted ring's reactance and lets the drain be
+* biased, so the open switch never clamps on the ring's negative swing.
+xcring ring_b drain cap_cmim w=40u l=40u
 
 * shorting switch
-* 60 um keeps Coff near 35 fF, so the open ring resonates above 60 GHz with its 150 pH.
-xmring ring_b gate_in ring_a gnd sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
+* 100 um gives 6.5 ohm on and 41 fF off at tt, so the open ring resonates near 65 GHz, above the
+* stability sweep.
+xmring drain gate_in ring_a gnd sg13_lv_nmos w=100u l=0.13u ng=40
++ ad=19p pd=115.2u as=19.75p ps=120.8u
+xrgate gate gate_in gnd rhigh w=0.5u l=1.45u
 
-* open-ring damping
-* 100 ohm across the switch lowers the lower band's load Q toward the upper band's, which limits the bank drain swing, and damps the open ring's resonance.
-xrdamp ring_b ring_a gnd rppd w=2u l=0.5u
+* drain bias, 0.45 V from vdd_lo
+* The divider's 5 kohm against the 2.4 pF recharges the drain with a 12 ns time constant after the
+* ring opens. 8 ns after the change the lower band's gain still reads 0.03 dB high (tt, code 3),
+* so allow for it when a search starts right after a band change.
+xrtop vdd_lo drain gnd rhigh w=0.5u l=4.02u
+xrbot drain gnd gnd rhigh w=0.5u l=2.37u
 .ends ring_switch
