@@ -8,9 +8,11 @@ CLOCK ?= 249.7meg
 COSIM := build/cosim/cal_search.vvp
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
-.PHONY: all tools logic layout calibrate calibrate-mismatch bench test signoff clean
+DRAWN_SWITCHES := ring_switch cap_bank
 
-all: tools logic layout
+.PHONY: all tools logic layout extract crossings calibrate calibrate-mismatch bench test signoff clean
+
+all: tools logic layout extract
 
 # Check the tools before any deck runs
 tools:
@@ -29,7 +31,7 @@ $(COSIM): $(RTL) | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s cal_search_cosim $(RTL)
 
-# Draw the cascode pair and the ring switch into build/gds, with a picture of each in layout/
+# Draw the cascode pair, the ring switch and the capacitor bank into build/gds, with a picture of each in layout/
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -37,13 +39,24 @@ export KLAYOUT_PATH
 layout: | tools
 	$(PYTHON_EXE) layout/draw_cells.py
 
+# Extract the drawn switches and join their fingers, so the benches simulate one device a switch
+extract: layout
+	@for cell in $(DRAWN_SWITCHES); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # Calibrate one band at one corner (make calibrate CORNER=ss_hot BAND=0 LRET=60p CLOCK=100meg)
 calibrate: all
-	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET) --at clock=$(CLOCK)
+	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET) --at power_up=0 --at clock=$(CLOCK)
 
 # Calibrate with mismatch, five fixed seeds at the typical corner
 calibrate-mismatch: all
-	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --samples 5
+	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --at power_up=0 --samples 5
+
+# Crossings of process, temperature, supply and passives, outside CI
+crossings: all
+	signoff run crossings/lna_crossings.toml
 
 # Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)
 bench: all

@@ -1,14 +1,15 @@
 Ring switch on resistance and off capacitance at 28 GHz
 
 * ring_a grounded as in the RF core, 1 A of test current into ring_b
+vlo vdd_lo 0 {vdd_lo}
 vgate gate 0 {vdd_lo}
 itest 0 ring_b dc 0 ac 1
-xswitch 0 ring_b gate 0 ring_switch
+xswitch 0 ring_b gate vdd_lo 0 ring_switch
 
 .control
 let omega = 2*pi*28e9
 
-* gate at vdd_lo: the switch and the damper in parallel
+* gate at vdd_lo: the switch in series with its MIM
 op
 ac lin 1 28e9 28e9
 let ron = real(v(ring_b))

@@ -237,7 +237,9 @@ def multi_finger_nmos(top, layout, x, y, width, length, fingers, bar):
     Returns the active area, the drain bar, the source bar and the gate contact pad.
     """
     transistor = place(top, device(layout, "nmos", w=width, l=length, ng=fingers), x, y)
-    active = max(shapes_of(transistor, "Activ"), key=lambda box: box.area())
+    active = db.DBox()
+    for piece in shapes_of(transistor, "Activ"):
+        active += piece
     strips = sorted(shapes_of(transistor, "Metal1"), key=lambda box: box.left)
     gates = sorted(shapes_of(transistor, "GatPoly"), key=lambda box: box.left)
 
@@ -258,28 +260,34 @@ def multi_finger_nmos(top, layout, x, y, width, length, fingers, bar):
     return active, drain_bar, source_bar, gate_pad
 
 
+# Sizes as in ip/ring_switch.spice
+RING = {"mim": "40u", "switch": ("100u", 40), "gate": ("rhigh", "0.5u", "1.45u"),
+        "rtop": ("rhigh", "0.5u", "4.02u"), "rbot": ("rhigh", "0.5u", "2.37u")}
+
+
 def ring_switch(layout):
     top = layout.create_cell("ring_switch")
 
-    # draw the shorting switch, 30 fingers of 2 um
+    # draw the shorting switch
     # Bars of 1.5 um on Metal1 to Metal4 carry the ring current, about 20 mA peak at -20 dBm.
-    active, drain_bar, source_bar, gate_pad = multi_finger_nmos(top, layout, 0, 0, "60u", "0.13u", 30, 1.5)
-
-    # place the damping resistor at the right, between the bars
-    damper_cell = device(layout, "rppd", w="2u", l="0.5u", b="0")
-    damper = place(top, damper_cell, active.right + 1.0, active.center().y - 0.25)
-    damper_low, damper_high = shapes_of(damper, "Metal1", PIN)
-    drain_bar = drain_bar + db.DBox(damper_high.left, drain_bar.bottom, damper_high.right, drain_bar.top)
-    source_bar = source_bar + db.DBox(damper_low.left, source_bar.bottom, damper_low.right, source_bar.top)
-    rect(top, "Metal1", damper_high.left, damper_high.bottom, damper_high.right, drain_bar.bottom)
-    rect(top, "Metal1", damper_low.left, source_bar.top, damper_low.right, damper_low.top)
-    stack(top, drain_bar, "Metal1", "Metal4")
+    width, fingers = RING["switch"]
+    active, drain_bar, source_bar, gate_pad = multi_finger_nmos(top, layout, 0, 0, width, "0.13u", fingers, 1.5)
     stack(top, source_bar, "Metal1", "Metal4")
-    port(top, "Metal4", "ring_b", drain_bar)
     port(top, "Metal4", "ring_a", source_bar)
+    stack(top, drain_bar, "Metal1", "Metal5")
+
+    # place the series MIM above, its bottom plate on the drain bar
+    mim_cell = device(layout, "cmim", w=RING["mim"], l=RING["mim"])
+    mim_box = mim_cell.dbbox()
+    mim = place(top, mim_cell, drain_bar.center().x - (mim_box.left + mim_box.right) / 2,
+                drain_bar.top + 1.0 - mim_box.bottom)
+    plate = shapes_of(mim, "TopMetal1")[0]
+    bottom_plate = shapes_of(mim, "Metal5")[0]
+    rect(top, "Metal5", drain_bar.left, drain_bar.bottom, drain_bar.right, bottom_plate.bottom + 1.0)
+    port(top, "TopMetal1", "ring_b", plate)
 
     # lay the gate feed resistor along the poly bar, to the left
-    feed_cell = device(layout, "rppd", w="0.5u", l="9u", b="0")
+    feed_cell = resistor(layout, RING["gate"])
     feed_box = feed_cell.dbbox().transformed(db.DTrans(1, False, 0, 0))
     feed = place(top, feed_cell, gate_pad.left - 1.2 - feed_box.right, gate_pad.center().y - 0.25, rotation=1)
     feed_far, feed_near = sorted(shapes_of(feed, "Metal1", PIN), key=lambda box: box.left)
@@ -287,10 +295,181 @@ def ring_switch(layout):
     port(top, "Metal1", "gate", feed_far)
 
     # tie the substrate under the source bar
-    tie_cell = device(layout, "ptap1", w=f"{round(active.width(), 2)}u", l="1u")
+    tie_cell = device(layout, "ptap1", w=f"{snap(active.width() + 0.4)}u", l="1u")
     tie = place(top, tie_cell, active.left, source_bar.bottom - 0.8 - tie_cell.dbbox().top)
-    port(top, "Metal1", "gnd", shapes_of(tie, "Metal1", PIN)[0])
+    tie_metal = shapes_of(tie, "Metal1", PIN)[0]
+    port(top, "Metal1", "gnd", tie_metal)
 
+    # bias the drain from vdd_lo through the divider at the right, rbot's far end on the tie
+    for index, name in enumerate(("rbot", "rtop")):
+        cell = resistor(layout, RING[name])
+        low_pin, high_pin = cell_pins(cell)
+        column = active.right + 1.4 + index * 1.8
+        body = place(top, cell, column - low_pin.left, drain_bar.top - high_pin.top)
+        low_end, high_end = sorted(shapes_of(body, "Metal1", PIN), key=lambda box: box.bottom)
+        rect(top, "Metal1", drain_bar.right - 0.5, drain_bar.bottom, high_end.right, drain_bar.top)
+        rect(top, "Metal1", high_end.left, drain_bar.bottom, high_end.right, high_end.top)
+        if name == "rbot":
+            rect(top, "Metal1", low_end.left, tie_metal.bottom, low_end.right, low_end.top)
+            rect(top, "Metal1", tie_metal.right - 0.5, tie_metal.bottom, low_end.right, tie_metal.top)
+        else:
+            pad = db.DBox(low_end.left, low_end.bottom - 0.5, low_end.right, low_end.top)
+            rect(top, "Metal1", pad.left, pad.bottom, pad.right, pad.top)
+            port(top, "Metal1", "vdd_lo", pad)
+
+    return top
+
+
+# Capacitor bank
+
+# Sizes as in ip/cap_bank.spice: the unit's switches, MIM and feeds, and each bit's own resistors
+UNIT = {"upper": ("28u", 8), "lower": ("112u", 32), "mim": "3.5u",
+        "mid": ("rhigh", "0.5u", "1.45u"), "drain": ("rhigh", "0.5u", "2.99u")}
+BITS = [
+    {"units": 1, "rtop": ("rhigh", "0.5u", "8.14u"), "rbot": ("rhigh", "0.5u", "4.84u"),
+     "rgtop": ("rhigh", "0.5u", "3.6u"), "rgbot": ("rppd", "0.5u", "5.63u")},
+    {"units": 2, "rtop": ("rhigh", "0.5u", "4.02u"), "rbot": ("rhigh", "0.5u", "2.37u"),
+     "rgtop": ("rhigh", "0.5u", "1.75u"), "rgbot": ("rppd", "0.5u", "2.68u")},
+    {"units": 4, "rtop": ("rhigh", "0.5u", "1.96u"), "rbot": ("rhigh", "0.5u", "1.14u"),
+     "rgtop": ("rhigh", "1u", "1.9u"), "rgbot": ("rppd", "0.5u", "1.2u")},
+]
+
+# Metal2 lines along the bank, lower and upper edge in um
+LINES = {
+    "vdd_lo": (-4.2, -3.6), "code": (-3.0, -2.4), "bank_gnd": (-1.5, -0.5),
+    "bias": (0.9, 1.3), "gate_bot": (4.5, 4.96), "gate_top": (9.68, 10.14),
+}
+COL_LINE = (19.0, 21.0)
+UNIT_WIDTH = 23.6
+HEAD_PITCH = 2.6
+HEAD_WIDTH = 11.0
+GAP = 0.8
+
+# each bit resistor's lower and upper net
+HEAD_NETS = {"rtop": ("vdd_lo", "bias"), "rbot": ("bank_gnd", "bias"),
+             "rgtop": ("code", "gate_top"), "rgbot": ("code", "gate_bot")}
+
+
+def resistor(layout, spec):
+    model, width, length = spec
+    return device(layout, model, w=width, l=length, b="0")
+
+
+def cell_pins(cell):
+    """A resistor cell's two Metal1 pins in its own coordinates, lower first."""
+    boxes = [shape.dbbox() for shape in cell.shapes(layer(cell, "Metal1", PIN)).each()]
+    return sorted(boxes, key=lambda box: box.bottom)
+
+
+def bank_unit(top, layout, x):
+    """One branch: the stacked switches, the MIM above them and the two bias feeds at the right."""
+    lower_width, lower_fingers = UNIT["lower"]
+    upper_width, upper_fingers = UNIT["upper"]
+
+    # place the lower switch with its sources on a ground tap
+    lower_active, mid_bar, sources, lower_pad = multi_finger_nmos(
+        top, layout, x + 1.6, 0.9, lower_width, "0.13u", lower_fingers, 0.6)
+    tap_cell = device(layout, "ptap1", w=f"{snap(lower_active.width() + 1.0)}u", l="1u")
+    tap = place(top, tap_cell, lower_active.left - 0.5, LINES["bank_gnd"][0])
+    tap_metal = shapes_of(tap, "Metal1", PIN)[0]
+    rect(top, "Metal1", sources.left, tap_metal.top - 0.1, sources.right, sources.bottom + 0.1)
+    stack(top, tap_metal, "Metal1", "Metal2")
+
+    # place the upper switch with its sources on the lower one's drains
+    upper_active, drain_bar, upper_sources, upper_pad = multi_finger_nmos(
+        top, layout, x + 1.6, mid_bar.top + 0.3 + 0.3, upper_width, "0.13u", upper_fingers, 0.6)
+    rect(top, "Metal1", upper_sources.left, mid_bar.bottom, upper_sources.right, upper_sources.top)
+    for bar in (sources, mid_bar, drain_bar):
+        rect(top, "Metal1", bar.left, bar.bottom, bar.right, bar.top)
+
+    # take each gate pad to its line
+    for pad, line in ((lower_pad, "gate_bot"), (upper_pad, "gate_top")):
+        low, high = LINES[line]
+        stack(top, db.DBox(pad.left - 0.3, low, pad.right, high), "Metal1", "Metal2")
+
+    # feed mid and drain from the bias line through the resistors at the right
+    for index, (name, target) in enumerate((("mid", mid_bar), ("drain", drain_bar))):
+        feed_cell = resistor(layout, UNIT[name])
+        low_pin, high_pin = cell_pins(feed_cell)
+        column = lower_active.right + 1.4 + index * 1.8
+        feed = place(top, feed_cell, column - low_pin.left, target.center().y - high_pin.center().y)
+        low_end, high_end = sorted(shapes_of(feed, "Metal1", PIN), key=lambda box: box.bottom)
+        rect(top, "Metal1", target.left, target.bottom, high_end.right, target.top)
+        low, high = LINES["bias"]
+        rect(top, "Metal1", low_end.left, low, low_end.right, low_end.top)
+        stack(top, db.DBox(low_end.left - 0.05, low, low_end.right + 0.05, high), "Metal1", "Metal2")
+
+    # the MIM above the upper switch, its bottom plate on the drains, its top plate up to col
+    mim_cell = device(layout, "cmim", w=UNIT["mim"], l=UNIT["mim"])
+    mim_box = mim_cell.dbbox()
+    mim = place(top, mim_cell, drain_bar.center().x - (mim_box.left + mim_box.right) / 2,
+                drain_bar.top + 1.0 - mim_box.bottom)
+    plate = shapes_of(mim, "TopMetal1")[0]
+    bottom_plate = shapes_of(mim, "Metal5")[0]
+    stack(top, drain_bar, "Metal1", "Metal5")
+    rect(top, "Metal5", drain_bar.left, drain_bar.bottom, drain_bar.right, bottom_plate.bottom + 0.5)
+    rect(top, "TopMetal1", plate.left, plate.bottom, plate.right, COL_LINE[1])
+
+
+def bit_head(top, layout, x, bit):
+    """A bit's divider and gate feeds, each resistor joined to its lines by Metal3 tracks."""
+    blocked = [LINES[name] for name in LINES]
+    for index, name in enumerate(("rtop", "rbot", "rgtop", "rgbot")):
+        cell = resistor(layout, bit[name])
+        low_pin, high_pin = cell_pins(cell)
+        column = x + 1.2 + index * HEAD_PITCH
+
+        # rest the resistor where neither end's stub meets a line
+        def clear(offset):
+            for pin in (low_pin, high_pin):
+                bottom, upper = pin.bottom + offset - 0.15, pin.top + offset + 0.15
+                if any(bottom < line_top + 0.25 and upper > line_bottom - 0.25 for line_bottom, line_top in blocked):
+                    return False
+            return True
+
+        offset = next((snap(1.3 + step * 0.05) - low_pin.bottom for step in range(400)
+                       if clear(snap(1.3 + step * 0.05) - low_pin.bottom)), None)
+        if offset is None:
+            raise RuntimeError(f"no room for {name} of length {bit[name][2]}")
+        body = place(top, cell, column - low_pin.left, offset)
+        ends = sorted(shapes_of(body, "Metal1", PIN), key=lambda box: box.bottom)
+
+        # stub each end sideways on Metal2 to its own Metal3 track, and run the track to the net's line
+        for end, net, side in ((ends[0], HEAD_NETS[name][0], -1), (ends[1], HEAD_NETS[name][1], 1)):
+            pad = db.DBox(end.left - 0.05, end.bottom - 0.15, end.right + 0.05, end.top + 0.15)
+            stack(top, pad, "Metal1", "Metal2")
+            track_x = end.center().x + side * 0.9
+            track = db.DBox(track_x - 0.2, 0, track_x + 0.2, 0)
+            rect(top, "Metal2", min(pad.left, track.left), pad.bottom, max(pad.right, track.right), pad.top)
+            low, high = LINES[net]
+            stack(top, db.DBox(track.left, pad.bottom, track.right, pad.top), "Metal2", "Metal3")
+            rect(top, "Metal3", track.left, min(pad.bottom, low), track.right, max(pad.top, high))
+            stack(top, db.DBox(track.left, low, track.right, high), "Metal2", "Metal3")
+
+
+def cap_bank(layout):
+    top = layout.create_cell("cap_bank")
+    x = 0.0
+    for number, bit in enumerate(BITS):
+        start = x
+        bit_head(top, layout, x, bit)
+        x += HEAD_WIDTH
+        for unit in range(bit["units"]):
+            bank_unit(top, layout, x)
+            x += UNIT_WIDTH
+
+        # the bit's own lines end short of the next bit
+        for net in ("bias", "gate_bot", "gate_top"):
+            low, high = LINES[net]
+            rect(top, "Metal2", start, low, x - GAP, high)
+        low, high = LINES["code"]
+        port(top, "Metal2", f"code{number}", rect(top, "Metal2", start, low, start + HEAD_WIDTH - GAP, high))
+
+    # lines along the whole bank
+    for net in ("vdd_lo", "bank_gnd"):
+        low, high = LINES[net]
+        port(top, "Metal2", net, rect(top, "Metal2", 0, low, x - GAP, high))
+    port(top, "TopMetal1", "col", rect(top, "TopMetal1", 0, COL_LINE[0], x - GAP, COL_LINE[1]))
     return top
 
 
@@ -325,7 +504,7 @@ def write(cell_function):
     print(f"layout: {name} written to {os.path.relpath(gds, ROOT)} ({os.path.getsize(png) // 1024} kB picture)")
 
 
-CELLS = {"cascode": cascode, "ring_switch": ring_switch}
+CELLS = {"cascode": cascode, "ring_switch": ring_switch, "cap_bank": cap_bank}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(CELLS)
