@@ -1,12 +1,13 @@
 Coarse-band LNA calibration search
 
 * band tone and timing
-* From the operating point the tone is on at once, and rst_n rises after the detector has settled on it.
+* From the operating point the tone is on at once and rst_n rises 3 ns later. x and hold stay at vref
+* through the reset cycles, which gives the detector about 20 ns to settle on the tone.
 * From zero supplies (power_up 1) rst_n rises exactly 300 ns after both rails reach 90%, the least wait
 * that the datasheet allows, and the tone starts 20 ns before it.
 .param ftone = {band > 0.5 ? 28g : 25.5g}
 .param clock_period = {1 / clock}
-.param t_release = {power_up > 0.5 ? 345n : 8n}
+.param t_release = {power_up > 0.5 ? 345n : 3n}
 .param t_tone = {power_up > 0.5 ? t_release - 20n : 0}
 .param emf = 11.25m
 
@@ -59,11 +60,14 @@ vprobe_emf probe_emf 0 dc {emf}
 vprobe_clock probe_clock 0 dc {clock}
 vprobe_release probe_release 0 dc {t_release}
 vprobe_power_up probe_power_up 0 dc {power_up}
+vprobe_points probe_points 0 dc {period_points}
 
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
 
-* run to 2.5 ns after the 49th cycle from rst_n, with a step of a 25th of the carrier period
+* run to 2.5 ns after the 49th cycle from rst_n, with a step of a 20th of the carrier period
+* Against a 25th at tt, a 20th gave the same code and cycles in both bands, with the gain at rf_out
+* 0.005 dB (lower band) and 0.023 dB (upper band) higher and a fifth fewer points.
 * From zero supplies, truncation error alone sets the step, with trtol back at 1, so the 325 ns before
 * the tone take few points. With the tone on it gives steps near a 25th of the carrier period.
 * The deck runs no operating point of its own, since the search's co-simulation cannot restart.
@@ -73,7 +77,7 @@ let tone_emf = @vprobe_emf[dc]
 let clock_hz = @vprobe_clock[dc]
 let t_release = @vprobe_release[dc]
 let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
-let step_limit = 1 / (25 * tone)
+let step_limit = 1 / (@vprobe_points[dc] * tone)
 let t_end = t_release + 49 / clock_hz + 2.5n
 if @vprobe_power_up[dc] > 0.5
   let step_limit = 1n

@@ -31,5 +31,6 @@ let ratio = $on_value / c_off
 let span = $on_value - c_off
 echo "ratio = $&ratio"
 echo "span_ff = $&span"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

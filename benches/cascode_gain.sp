@@ -33,5 +33,6 @@ echo "bias: Q1 Vce $&q1_vce V, Q2 Vce $&q2_vce V, cas_base $&v(cas_base) V"
 sp lin 1 28e9 28e9
 let gain = db(S_2_1)
 echo "gain_db = $&gain"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -10,7 +10,7 @@ Coarse-band LNA band changes from the operating point
 * sequence
 * The band 1 search starts from reset and is changed to band 0 during code 2. Band 0 then searches,
 * band 1 searches again from code 0, and band 0 returns with both tones off.
-.param t_release = 8n
+.param t_release = 3n
 .param t_change0 = {t_release + 14 * clock_period}
 .param t_change1 = {t_change0 + 52 * clock_period}
 .param t_return = {t_change1 + 52 * clock_period}
@@ -68,14 +68,14 @@ vprobe_end probe_end 0 dc {t_end}
 .control
 save v(done) v(code0) v(code1) v(code2) v(xlna.xanalog.strobe) v(xlna.xanalog.sample)
 
-* step of a 25th of the higher tone's period
+* step of a 20th of the higher tone's period, as in the calibrate bench
 let rail_lo = @vprobe_vdd_lo[dc]
 let period = @vprobe_period[dc]
 let t_change0 = @vprobe_change0[dc]
 let t_change1 = @vprobe_change1[dc]
 let t_return = @vprobe_return[dc]
 let t_end = @vprobe_end[dc]
-let step_limit = 1 / (25 * @vprobe_tone1[dc])
+let step_limit = 1 / (20 * @vprobe_tone1[dc])
 tran 10p $&t_end 0 $&step_limit
 let half = rail_lo / 2
 

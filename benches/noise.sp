@@ -61,5 +61,6 @@ setplot noise1
 let source_psd = 4*1.380649e-23*290*50
 let nf_db = 10*log10(inoise_spectrum^2/source_psd)
 echo "nf_db = $&nf_db"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

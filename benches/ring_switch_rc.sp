@@ -25,5 +25,6 @@ echo "coff_ff = $&coff"
 
 let product = $ron_value*coff
 echo "ron_coff_fs = $&product"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -133,5 +133,6 @@ let q1_vce = vce[15]
 let q2_vce = vce[16]
 echo "q1_vce_v = $&q1_vce"
 echo "q2_vce_v = $&q2_vce"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

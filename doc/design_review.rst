@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the IP was reviewed before design work by reviewers who read only the specification and the plan. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Cases C1 to C4 came from a second reading of the plan against the specification.
+The plan of the IP was reviewed before design work by reviewers who read only the specification and the plan. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Cases C1 to C4 came from a second reading of the plan against the specification. Findings R12 to R25 came from a review of the first whole-circuit run over corners and of its netlists.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - A search started at power-good can finish before the bias has settled, so a late code wins on rising gain.
      - serious
      - rst_n must stay low until the band tone is present and at least 300 ns after both rails reach 90%, as the datasheet states. The core settles within 210 ns at every corner on the schematic, and a row of the project's own (reset_wait) keeps the start time within 250 ns.
-     - calibrate bench, which releases rst_n exactly 300 ns after both rails reach 90% (the modes bench waits 400 ns); startup bench (reset_wait row)
+     - calibrate bench from zero supplies (power_up_error row), which releases rst_n exactly 300 ns after both rails reach 90%; startup bench (reset_wait row)
    * - C3
      - A ramp from zero supplies can start the bias by capacitive injection while the start-up branch is dead.
      - serious
@@ -87,3 +87,73 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - serious
      - The RF core used by every bench contains the biased detector with its tap capacitor and the same wire loads as the top level.
      - calibrate, sparams, noise and stress benches
+   * - R12
+     - The calibrate run from zero supplies simulated 700 ns at a 25th of the carrier period (about 490,000 points, 1,175 to 1,400 CPU seconds), so CI took 102 minutes on 8 cores.
+     - serious
+     - The search deck starts from the operating point with the tone on, releases rst_n 8 ns in, and takes 6 cycles a code (about 48 cycles in all). Each code's gain comes from an sp deck of the same netlist, and the drivers take one inverter a line.
+     - cpu_s and tran_points of every calibrate run; the CPU sum of the whole run in the design notes
+   * - R13
+     - The bank did not reach the resonance at the slow corners (best code 0 with the gain still rising).
+     - serious
+     - A wider bank of seven unit branches, centred at tt, with the load retuned after the bank was drawn.
+     - best_code row on every calibrate run (1 to 6); sparams bench prints the gain of every code
+   * - R14
+     - Shunt resistors across the load coil and the ring switch flattened the gain over the bank to about 1 dB.
+     - serious
+     - Both resistors are gone. Two stacked, biased switches per bank branch and a ring switch behind a series MIM bear the -20 dBm swing.
+     - lv_stress row; the gain of every code printed by the calibrate bench; cal_error row
+   * - R15
+     - The square-law detector left its range near the tone in the lower band (collector at 0.18 to 0.25 V).
+     - serious
+     - An emitter-degenerated HBT rectifier with an NMOS cascode, whose output is folded down through mirrors, keeps every HBT above 0.6 V.
+     - det_vce_min row on the detector bench
+   * - R16
+     - Both bands stored code 2 at tt, so the band-return row could not tell them apart, and no band change fell inside a search.
+     - minor
+     - The modes bench places its tones at 25 and 28.5 GHz and changes band during the first search.
+     - band_codes, band_change and band_return rows of the modes bench
+   * - R17
+     - A square-law detector cannot give 20 mV/dB and keep 0.6 V of Vce 6 dB above the tone.
+     - serious
+     - The rectifier's drop grows about linearly with amplitude (see R15).
+     - slope and det_vce_min rows
+   * - R18
+     - Without the ring damper the lower band reaches the detector about 6 dB stronger than the upper.
+     - serious
+     - The detector's output mirror is switched with the band (a ratio of 6 in the lower band, 22 in the upper).
+     - detector bench in both bands at every corner
+   * - R19
+     - With 4.3 to 5.7 mV of offset sigma the exchanged strobes could reject a better code by more than 0.5 dB.
+     - serious
+     - The offset sigma is brought down at every corner, and the whole calibration is run with mismatch once outside CI.
+     - offset row; make calibrate-mismatch, recorded in the design notes
+   * - R20
+     - Starting from the operating point alone did not bring a calibrate run under 400 CPU seconds.
+     - serious
+     - As R12: sp gains instead of a forced-code copy, and a shorter search.
+     - cpu_s of every run
+   * - R21
+     - A larger off capacitance could carry neither the swing nor the range (on-off ratio 1.7).
+     - serious
+     - Unit branches with a series MIM over two stacked switches, an on-off ratio near 2.6 per unit on the schematic.
+     - lv_stress row; best_code row; bank_span row of the capacitor bank's own configuration
+   * - R22
+     - The shared drain bias fell to 0.2 V with two branches on.
+     - minor
+     - Each bit has its own 0.45 V divider, so an on bit cannot pull an off one down.
+     - stress bench, lowest off-stack node
+   * - R23
+     - The ring switch could not be biased and its junction clamped at -20 dBm.
+     - minor
+     - A series MIM lets the switch's drain sit at a divider's 0.45 V.
+     - stress bench, ring drain's lowest voltage
+   * - R24
+     - The detector bench held code 4 at every corner.
+     - minor
+     - The detector bench finds each corner's best code with an sp step and runs there.
+     - detector bench
+   * - R25
+     - The stress bench read only the tone's onset.
+     - minor
+     - The stress bench prints the onset peak and the settled peak, and lv_stress takes the larger.
+     - stress bench

@@ -5,15 +5,16 @@
 
 * One inverter a line. The logic delivers both polarities, so each switch pair gets matched edges.
 
-* bank switch gates, up to 40 fF a line
+* bank switch gates, about 0.23, 0.45 and 0.9 pF
+* Widths follow each bit's gate load, so every line settles within about 0.5 ns.
 xmc0p code0 code0_in_b vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 xmc0n code0 code0_in_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmc1p code1 code1_in_b vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
-xmc1n code1 code1_in_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmc2p code2 code2_in_b vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
-xmc2n code2 code2_in_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmc1p code1 code1_in_b vdd_lo vdd_lo sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+xmc1n code1 code1_in_b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xmc2p code2 code2_in_b vdd_lo vdd_lo sg13_lv_pmos w=16u l=0.13u ng=8 as=3p ad=2.4p ps=23u pd=18.4u
+xmc2n code2 code2_in_b gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 
-* ring switch gate, about 100 fF
+* ring switch gate, about 0.16 pF
 xmrgp ring_gate ring_in_b vdd_lo vdd_lo sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 xmrgn ring_gate ring_in_b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 
