@@ -36,8 +36,15 @@ save v(lo_src) v(xcore.bank_gnd) v(xcore.xring.drain) v(xcore.xring.gate_in)
 foreach bit 0 1 2
   save v(xcore.xbank.gate_top{$bit}) v(xcore.xbank.gate_bot{$bit})
 end
-foreach unit xu0 xu1a xu1b xu2a xu2b xu2c xu2d
-  save v(xcore.xbank.{$unit}.drain) v(xcore.xbank.{$unit}.mid)
+
+* unit drain and middle nodes as the extraction names them, bit 0's unit first
+* The extraction names a node of bit 1 and 2 by its position, because their units cannot be told
+* apart. Update these lists after any change to the bank's layout, or the saves below will fail.
+set unit_bits = ( 0 1 1 2 2 2 2 )
+set unit_drains = ( xu0_drain net_39_47_9_88 net_54_87_9_88 net_81_27_9_88 net_96_67_9_88 net_112_07_9_88 net_127_47_9_88 )
+set unit_mids = ( xu0_mid net_39_9_88 net_54_4_9_88 net_80_8_9_88 net_96_2_9_88 net_111_6_9_88 net_127_9_88 )
+foreach index 1 2 3 4 5 6 7
+  save v(xcore.xbank.$unit_drains[$index]) v(xcore.xbank.$unit_mids[$index])
 end
 op
 let high = v(lo_src)
@@ -97,40 +104,32 @@ foreach band 0 1
     let bank_gnd = v(xcore.bank_gnd)
     let drain_node = ring_drain*0 + 10
     let off_node = ring_drain*0 + 10
-    foreach bit 0 1 2
-      if $bit = 0
-        set units = ( xu0 )
-      end
-      if $bit = 1
-        set units = ( xu1a xu1b )
-      end
-      if $bit = 2
-        set units = ( xu2a xu2b xu2c xu2d )
-      end
+    foreach index 1 2 3 4 5 6 7
+      set bit = $unit_bits[$index]
       set off = 0
       if floor($code/2^$bit)%2 = 0
         set off = 1
       end
       let gate_top = v(xcore.xbank.gate_top{$bit}) - bank_gnd
       let gate_bot = v(xcore.xbank.gate_bot{$bit}) - bank_gnd
-      foreach unit $units
-        let drain = v(xcore.xbank.{$unit}.drain) - bank_gnd
-        let mid = v(xcore.xbank.{$unit}.mid) - bank_gnd
-        let terms = abs(drain - mid)
-        let terms = terms + (abs(drain) gt terms)*(abs(drain) - terms)
-        let terms = terms + (abs(mid) gt terms)*(abs(mid) - terms)
-        if $off = 1
-          let terms = terms + (abs(drain - gate_top) gt terms)*(abs(drain - gate_top) - terms)
-          let terms = terms + (abs(mid - gate_top) gt terms)*(abs(mid - gate_top) - terms)
-          let terms = terms + (abs(mid - gate_bot) gt terms)*(abs(mid - gate_bot) - terms)
-          let terms = terms + (abs(gate_bot) gt terms)*(abs(gate_bot) - terms)
-          let off_node = off_node + (drain lt off_node)*(drain - off_node)
-          let off_node = off_node + (mid lt off_node)*(mid - off_node)
-        end
-        let stress = stress + (terms gt stress)*(terms - stress)
-        let drain_node = drain_node + (drain lt drain_node)*(drain - drain_node)
-        let drain_node = drain_node + (mid lt drain_node)*(mid - drain_node)
+      set unit_drain = $unit_drains[$index]
+      set unit_mid = $unit_mids[$index]
+      let drain = v(xcore.xbank.$unit_drain) - bank_gnd
+      let mid = v(xcore.xbank.$unit_mid) - bank_gnd
+      let terms = abs(drain - mid)
+      let terms = terms + (abs(drain) gt terms)*(abs(drain) - terms)
+      let terms = terms + (abs(mid) gt terms)*(abs(mid) - terms)
+      if $off = 1
+        let terms = terms + (abs(drain - gate_top) gt terms)*(abs(drain - gate_top) - terms)
+        let terms = terms + (abs(mid - gate_top) gt terms)*(abs(mid - gate_top) - terms)
+        let terms = terms + (abs(mid - gate_bot) gt terms)*(abs(mid - gate_bot) - terms)
+        let terms = terms + (abs(gate_bot) gt terms)*(abs(gate_bot) - terms)
+        let off_node = off_node + (drain lt off_node)*(drain - off_node)
+        let off_node = off_node + (mid lt off_node)*(mid - off_node)
       end
+      let stress = stress + (terms gt stress)*(terms - stress)
+      let drain_node = drain_node + (drain lt drain_node)*(drain - drain_node)
+      let drain_node = drain_node + (mid lt drain_node)*(mid - drain_node)
     end
 
     * read both windows

@@ -5,16 +5,19 @@
 .subckt bank_unit col gate_top gate_bot bias bank_gnd
 
 * series MIM, 18.9 fF
-* The branch is 18.6 fF on and 7.1 fF off at tt, an on-off ratio of 2.5 to 2.7 over the corners.
+* The branch alone is 18.2 fF on and 4.6 fF off at tt. Drawn, the whole bank reads 144 fF on and
+* 63 fF off (ratio 2.3), because the col line and the finger strips add fixed capacitance.
 xcs col drain cap_cmim w=3.5u l=3.5u
 
 * switch stack
 * The middle node sits near AC ground through its junctions, so the upper device sets the off
-* capacitance and the lower one is four times wider to cut the on resistance.
-xmtop drain gate_top mid bank_gnd sg13_lv_nmos w=28u l=0.13u ng=8
-+ ad=5.32p pd=31.04u as=6.37p ps=38.64u
-xmbot mid gate_bot bank_gnd bank_gnd sg13_lv_nmos w=112u l=0.13u ng=32
-+ ad=21.28p pd=124.16u as=22.33p ps=131.76u
+* capacitance. It is kept narrow for the bank's reach, at the cost of the on-state Q (6.7 at tt, whole bank),
+* and the lower one is eight times wider to cut the on resistance. Its long fingers shorten the
+* drawn unit and with it the col line.
+xmtop drain gate_top mid bank_gnd sg13_lv_nmos w=14u l=0.13u ng=4
++ ad=2.66p pd=15.52u as=3.71p ps=23.12u
+xmbot mid gate_bot bank_gnd bank_gnd sg13_lv_nmos w=112u l=0.13u ng=16
++ ad=21.28p pd=118.08u as=23.38p ps=132.68u
 
 * drain and middle feeds
 * The middle node carries almost no RF, so its feed is half the drain's to recharge faster.
@@ -27,10 +30,8 @@ xrmid bias mid bank_gnd rhigh w=0.5u l=1.45u
 * bit 0
 * Each bit has its own 0.45 V divider, so an on bit cannot pull down an off one, and the dividers
 * and gate feeds scale with the number of units. Per unit the divider is 10 kohm and the gate feeds
-* 12 and 3 kohm against about 46 and 180 fF of gate (0.55 ns). 8 ns after a code change the
-* collector swing is within 0.025 dB of its final value at ss_cold, with 1 kohm driving each line.
-* The lines carry about 0.23, 0.45 and 0.9 pF of gate, so the driver's resistance adds to the gate
-* time constant.
+* 12 and 3 kohm against about 23 and 180 fF of gate (0.55 ns). The lines carry about 0.2, 0.4 and
+* 0.8 pF of gate, so the driver's resistance adds to the gate time constant.
 xrtop0 vdd_lo bias0 bank_gnd rhigh w=0.5u l=8.14u
 xrbot0 bias0 bank_gnd bank_gnd rhigh w=0.5u l=4.84u
 xrgtop0 code0 gate_top0 bank_gnd rhigh w=0.5u l=3.6u

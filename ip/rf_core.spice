@@ -26,9 +26,9 @@ xle emit gnd emitter_coil l=30p
 
 * switched load
 * The ring's grounded end stands for the shield's tie to the ground plane.
-* 203 pH at a coupling of 0.42 puts both band tones on code 3 at tt with 30 pH of ground return,
-* and keeps the best code within 1 to 6 over the corners and 0 to 60 pH.
-xload vdd col gnd ring_b load_coil lload=170p lring=150p k=0.42
+* 180 pH at a coupling of 0.37 puts both band tones on code 3 at tt with 30 pH of ground return,
+* and keeps the best code within 1 to 6 over the corners and 0 to 60 pH with the extracted bank.
+xload vdd col gnd ring_b load_coil lload=180p lring=150p k=0.37
 xring gnd ring_b ring_gate vdd_lo gnd ring_switch
 * 2 pF keeps the top of the load coil at RF ground
 xcsup vdd gnd cap_cmim w=36u l=36u

@@ -261,7 +261,7 @@ def multi_finger_nmos(top, layout, x, y, width, length, fingers, bar):
 
 
 # Sizes as in ip/ring_switch.spice
-RING = {"mim": "40u", "switch": ("100u", 40), "gate": ("rhigh", "0.5u", "1.45u"),
+RING = {"mim": "30u", "switch": ("140u", 56), "gate": ("rhigh", "0.5u", "1.45u"),
         "rtop": ("rhigh", "0.5u", "4.02u"), "rbot": ("rhigh", "0.5u", "2.37u")}
 
 
@@ -323,7 +323,7 @@ def ring_switch(layout):
 # Capacitor bank
 
 # Sizes as in ip/cap_bank.spice: the unit's switches, MIM and feeds, and each bit's own resistors
-UNIT = {"upper": ("28u", 8), "lower": ("112u", 32), "mim": "3.5u",
+UNIT = {"upper": ("14u", 4), "lower": ("112u", 16), "mim": "3.5u",
         "mid": ("rhigh", "0.5u", "1.45u"), "drain": ("rhigh", "0.5u", "2.99u")}
 BITS = [
     {"units": 1, "rtop": ("rhigh", "0.5u", "8.14u"), "rbot": ("rhigh", "0.5u", "4.84u"),
@@ -337,10 +337,10 @@ BITS = [
 # Metal2 lines along the bank, lower and upper edge in um
 LINES = {
     "vdd_lo": (-4.2, -3.6), "code": (-3.0, -2.4), "bank_gnd": (-1.5, -0.5),
-    "bias": (0.9, 1.3), "gate_bot": (4.5, 4.96), "gate_top": (9.68, 10.14),
+    "bias": (0.9, 1.3), "gate_bot": (8.0, 8.46), "gate_top": (13.18, 13.64),
 }
-COL_LINE = (19.0, 21.0)
-UNIT_WIDTH = 23.6
+COL_LINE = (22.5, 24.5)
+UNIT_WIDTH = 15.4
 HEAD_PITCH = 2.6
 HEAD_WIDTH = 11.0
 GAP = 0.8
