@@ -4,6 +4,8 @@ Ring switch on resistance and off capacitance at 28 GHz
 vlo vdd_lo 0 {vdd_lo}
 vgate gate 0 {vdd_lo}
 itest 0 ring_b dc 0 ac 1
+* a DC path for ring_b, which the series MIM leaves floating
+rdc ring_b 0 1g
 xswitch 0 ring_b gate vdd_lo 0 ring_switch
 
 .control
