@@ -67,7 +67,9 @@ def check_log(text, source):
 
 
 def top_level(path, cells, root, seen=()):
-    """The file with its includes read in, less the files whose subcircuits the netlist already holds."""
+    """The file with its includes read in, less the files of the cells that the netlist already holds.
+
+    A cell's file may also define the cell's own parts (the bank's unit), which only the cell uses."""
     text = path.read_text().replace("$ROOT", str(root))
     kept = []
     for line in text.split("\n"):
@@ -77,7 +79,7 @@ def top_level(path, cells, root, seen=()):
             continue
         other = Path(match[1])
         defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", other.read_text()))
-        if defined and {name.lower() for name in defined} <= cells:
+        if {name.lower() for name in defined} & cells:
             continue
         if other not in seen:
             kept.append(top_level(other, cells, root, (*seen, path)))
@@ -132,7 +134,7 @@ def main():
     codes = simulate("codes", compose(root / "benches/calibrate_codes.sp", folder, folder / "top.spice"), folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    run = figures(search, ["tone_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db",
+    run = figures(search, ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db",
                            "supply_ma", "tran_points"], "the search deck")
     names = [f"gain_code{code}_db" for code in CODES]
     gain_figures = figures(codes, names + ["codes_lret_ph"], "the codes deck")
@@ -141,7 +143,7 @@ def main():
     gains = {code: gain_figures[name] for code, name in zip(CODES, names)}
     result = calibration_figures(gains, int(run["cal_code"]), run["cal_gain_db"])
 
-    for name in ["tone_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db", "supply_ma"]:
+    for name in ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db", "supply_ma"]:
         print(f"{name} = {run[name]:.6g}")
     for code in CODES:
         print(f"gain_code{code}_db = {gains[code]:.6g}")

@@ -6,6 +6,12 @@ Coarse-band LNA calibration search
 * From zero supplies (power_up 1) rst_n rises exactly 300 ns after both rails reach 90%, the least wait
 * that the datasheet allows, and the tone starts 20 ns before it.
 .param ftone = {band > 0.5 ? 28g : 25.5g}
+
+* The trapezoidal rule at a fixed step h answers a tone f as the circuit would at (2/h) tan(pi f h),
+* 0.8% high at a 20th of the period, which on the flank of the tank reads up to 0.2 dB off the sp gain.
+* With the step fixed, the source is pre-warped so that the circuit responds as at ftone. From zero
+* supplies truncation error sets the step, so the tone is left as it is there.
+.param fsource = {power_up > 0.5 ? ftone : ftone * period_points / 3.14159265358979 * atan(3.14159265358979 / period_points)}
 .param clock_period = {1 / clock}
 .param t_release = {power_up > 0.5 ? 345n : 3n}
 .param t_tone = {power_up > 0.5 ? t_release - 20n : 0}
@@ -26,7 +32,7 @@ vband band_source 0 dc {band * vdd_lo}
 rband band_source band 1k
 
 * -35 dBm tone from 50 ohm into a 50 ohm load
-vtone tone_source 0 sin(0 {emf} {ftone} {t_tone})
+vtone tone_source 0 sin(0 {emf} {fsource} {t_tone})
 rtone tone_source rf_in 50
 rload rf_out 0 50
 
@@ -50,11 +56,12 @@ xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top lre
 + v(xlna.xanalog.swap)=0 v(xlna.xanalog.swap_b)={held}
 
 * output against the tone in quadrature
-bout_i out_i 0 v = v(rf_out) * sin(2 * pi * ftone * time)
-bout_q out_q 0 v = v(rf_out) * cos(2 * pi * ftone * time)
+bout_i out_i 0 v = v(rf_out) * sin(2 * pi * fsource * time)
+bout_q out_q 0 v = v(rf_out) * cos(2 * pi * fsource * time)
 
 * parameters read back in the control section
 vprobe_ftone probe_ftone 0 dc {ftone}
+vprobe_fsource probe_fsource 0 dc {fsource}
 vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
 vprobe_emf probe_emf 0 dc {emf}
 vprobe_clock probe_clock 0 dc {clock}
@@ -86,8 +93,10 @@ end
 tran 10p $&t_end 0 $&step_limit
 
 let tone_ghz = tone / 1e9
+let source_ghz = @vprobe_fsource[dc] / 1e9
 let clock_mhz = clock_hz / 1e6
 echo "tone_ghz = $&tone_ghz"
+echo "source_ghz = $&source_ghz"
 echo "lret_ph = $&lret_ph"
 echo "clock_mhz = $&clock_mhz"
 
@@ -107,7 +116,7 @@ let chosen = (level0 gt half) + 2 * (level1 gt half) + 4 * (level2 gt half)
 echo "cal_code = $&chosen"
 
 * gain at rf_out and current of both rails over 20 carrier periods after done
-let span = 20 / tone
+let span = 20 / @vprobe_fsource[dc]
 let t_stop = t_read + span
 meas tran part_i integ v(out_i) from=$&t_read to=$&t_stop
 meas tran part_q integ v(out_q) from=$&t_read to=$&t_stop

@@ -2,6 +2,7 @@
 """Calibration bench arithmetic tests"""
 
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -61,6 +62,16 @@ check("a timestep failure voids the run", "Timestep too small" in fails(calibrat
 check("an error line voids the run", "Error" in fails(calibrate.check_log, "Error: measure t_done failed\n", "test log"))
 check("a failed measure voids the run", fails(calibrate.check_log, "t_done = failed\n", "test log") != "")
 check("a clean log passes", fails(calibrate.check_log, "cal_code = 3\nNote: Starting dynamic gmin stepping\n", "test log") == "")
+
+print("checking the top level's includes")
+with tempfile.TemporaryDirectory() as folder:
+    folder = Path(folder)
+    (folder / "bank.spice").write_text(".subckt unit a b\n.ends unit\n.subckt bank a b\nx1 a b unit\n.ends bank\n")
+    (folder / "other.spice").write_text(".subckt other a b\n.ends other\n")
+    (folder / "top.spice").write_text(f".include {folder}/bank.spice\n.include {folder}/other.spice\nxtop a b bank\n")
+    flat = calibrate.top_level(folder / "top.spice", {"bank"}, folder)
+    check("a cell's file is left out with its own parts", ".subckt unit" not in flat and ".subckt bank" not in flat)
+    check("a file of no listed cell is read in", ".subckt other" in flat and "xtop a b bank" in flat)
 
 print(f"{failures} failed")
 sys.exit(1 if failures else 0)
