@@ -1,6 +1,6 @@
 # coarse-band-lna
 
-coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the 24.25 to 29.5 GHz receive path of a 5G phased-array chip on IHP SG13G2, delivered as transistor-level IP. An npn13G2 cascode with inductive degeneration drives a 50 ohm load through a lumped output match. Its load coil is coupled to a ground-shield ring that an sg13_lv switch behind a series MIM opens (lower band, 24.25 to 27.5 GHz) or shorts (upper band, 26.5 to 29.5 GHz), and a 3-bit bank of seven unit branches (a cap_cmim over two stacked, biased switches) trims the resonance. At start-up an on-chip loop retunes the bank: an emitter-degenerated HBT rectifier on the collector, a sample-and-compare stage and a StrongARM comparator find the code of peak level at the band tone, and a SystemVerilog search keeps one code per band.
+coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the 24.25 to 29.5 GHz receive path of a 5G phased-array chip on IHP SG13G2, delivered as transistor-level IP. An npn13G2 cascode with inductive degeneration drives a 50 ohm load through a lumped output match. Its load coil is coupled to a ground-shield ring that an sg13_lv switch behind a series MIM opens (lower band, 24.25 to 27.5 GHz) or shorts (upper band, 26.5 to 29.5 GHz), and a 3-bit bank of seven unit branches (a cap_cmim over two stacked, biased switches) trims the resonance. At start-up an on-chip loop retunes the bank: an emitter-degenerated HBT rectifier on the collector, a sample-and-compare stage with an auto-zeroed preamplifier and a StrongARM comparator find the code of peak level at the band tone, and a SystemVerilog search keeps one code per band.
 
 ## Block diagram
 
@@ -13,7 +13,7 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
    │   Q1 core ── Lb ── rf_in          HBT mirror, beta helper
    │   Le ── gnd
    ├── output match ── rf_out
-   └── MIM ── rectifier ── mirrors ── det ── MIM ── x ──┬── exchange ── StrongARM ── better
+   └── MIM ── rectifier ── mirrors ── det ── MIM ── x ──┬── exchange ── preamplifier ── stored offset ── StrongARM ── better
                                                           └── hold switch ── hold ──┘
   clk, rst_n, band ──> cal_search ──> code[2:0], ring_on, reset_x, sample, swap, strobe, done
 ```
@@ -26,7 +26,7 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 | Capacitor bank | ip/cap_bank.spice |
 | Bias with start-up | ip/bias.spice |
 | Detector | ip/detector.spice |
-| Compare front end | ip/sample_hold.spice |
+| Compare front end and preamplifier | ip/sample_hold.spice |
 | Comparator | ip/comparator.spice |
 | Switch drivers | ip/drivers.spice |
 | RF core (amplifier, bias, detector, bank) | ip/rf_core.spice |
