@@ -34,14 +34,16 @@ xmp2 nm np vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=1.6p ad=1.2p ps=12.8u pd=9.2
 * The diode lifts the mirror input, so xmp2 keeps its source-drain voltage under 1.2 V.
 * Vce 0.80 V at 2.375 V and -20 C, 0.69 V at 2.625 V and 85 C
 xqlift nm nm nsink gnd npn13G2 Nx=1
-xmsink nsink nsink gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmsink nsink nsink gnd gnd sg13_hv_nmos w=8u l=0.5u ng=2 as=1.6p ad=1.2p ps=12.8u pd=9.2u
 
-* band-switched output, times 6 in the lower band and 22 in the upper
+* band-switched output, times 8 in the lower band and 26 in the upper
+* The sink and the outputs are wide for their current, so the upper band keeps its slope at ss_hot,
+* where det sits near 0.35 V at the band tone.
 * The open ring gives the lower band about 5 dB more collector swing, so the upper band's extra
 * fingers are switched in by band (the ring gate) instead of loading col with a switched tap.
-xmlow det nsink gnd gnd sg13_hv_nmos w=12u l=0.5u ng=3 as=2.4p ad=2.4p ps=16.8u pd=16.8u
-xmhigh nhigh nsink gnd gnd sg13_hv_nmos w=32u l=0.5u ng=8 as=6p ad=6p ps=42u pd=42u
-xmband det band nhigh gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=1.6p ad=1.2p ps=12.8u pd=9.2u
+xmlow det nsink gnd gnd sg13_hv_nmos w=32u l=0.5u ng=8 as=6.4p ad=4.8p ps=44.8u pd=33.6u
+xmhigh nhigh nsink gnd gnd sg13_hv_nmos w=72u l=0.5u ng=18 as=14.4p ad=13.6p ps=99.2u pd=94u
+xmband det band nhigh gnd sg13_lv_nmos w=16u l=0.13u ng=4 as=3.2p ad=2.4p ps=22.4u pd=16.8u
 
 * load and filter to vdd_lo
 * rsil rises by about 0.3 %/K, so with the PTAT rest current the resting drop grows nearly as T

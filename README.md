@@ -73,7 +73,7 @@ Run the tests:
 make test
 ```
 
-`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
+`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Three records are made outside CI: `make calibrate CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch` calibrates five parts with mismatch (fixed seeds), and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
 
 ## Ports
 
