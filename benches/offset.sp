@@ -6,7 +6,6 @@ Compare path offset, polarity, resolve time and hold droop
 .param step_mv=0.5
 .param droop_ns=60
 .param band=1
-.param r_load=1.8k
 .options method=gear reltol=1e-4
 
 * search timing
@@ -38,15 +37,23 @@ xbias vdd 0 core_base cas_base det_bias bias
 xdet vdd det_lo vdd det_bias det ring_gate 0 detector
 
 * det steps
-* A current into det holds one level for each slot, sized by the load (rsil, about 1.8 kohm).
-* After reset it steps from span_mv above rest to span_mv below, step_mv a slot, with no sample.
-* It then sits 20 mV above, and 20 mV below, where the code is taken and sampled. The same ramp and
-* the same two slots follow about that new level. A second reset follows, and det falls 0.33 V
-* and 0.165 V more in two taken slots, which leaves hold well below vref for the droop.
+* det holds one level for each slot. After reset it steps from span_mv above rest to span_mv below,
+* step_mv a slot, with no sample. It then sits 20 mV above, and 20 mV below, where the code is
+* taken and sampled. The same ramp and the same two slots follow about that new level. A second
+* reset follows, and det falls 0.33 V and 0.165 V more in two taken slots, which leaves hold well
+* below vref for the droop.
 .func ramp_level(k) {k < 0 ? 0 : k < ramp_slots ? span_mv - k*step_mv : k < take_first ? 20 : k < take_first+1 ? -20
 + : k < take_second-1 ? span_mv - 20 - (k - take_first - 1)*step_mv : k < take_second ? 0 : -40}
-binject 0 det i = (1m*ramp_level(floor((time - t_code)/slot))
-+ - (time > t_reset ? 0.33 : 0) - (time > t_reset + slot ? 0.165 : 0))/r_load
+bstep step_v 0 v = 1m*ramp_level(floor((time - t_code)/slot))
++ - (time > t_reset ? 0.33 : 0) - (time > t_reset + slot ? 0.165 : 0)
+
+* step current into det
+* The level drives a copy of the detector's rsil load, and its current is mirrored into det, so the
+* step follows the load over corners. A current sized for the typical load gave steps of only 0.7
+* of the intended at ff_cold.
+xrcopy step_v copy_end 0 rsil w=0.5u l=130u
+vcopy copy_end 0 0
+finject 0 det vcopy 1
 
 * logic outputs, both polarities, 100 ps edges through 500 ohm
 * strobe is high in cycles 2 and 4 of every slot of a search, swap in cycles 3 and 4, and sample
@@ -76,7 +83,7 @@ rswap swap_src swap_in 500
 rswap_b swap_b_src swap_in_b 500
 rstrobe_b strobe_b_src strobe_in_b 500
 
-* code 0 and the band's ring gate
+* code 0, upper band
 rcode0_b code0_in_b vdd_lo 500
 rcode1_b code1_in_b vdd_lo 500
 rcode2_b code2_in_b vdd_lo 500
