@@ -72,7 +72,7 @@ vprobe_points probe_points 0 dc {period_points}
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
 
-* run to 2.5 ns after the 49th cycle from rst_n, with a step of a 20th of the carrier period
+* run to 2.2 ns after the 48th cycle from rst_n, with a step of a 20th of the carrier period
 * Against a 25th at tt, a 20th gave the same code and cycles in both bands, with the gain at rf_out
 * 0.005 dB (lower band) and 0.023 dB (upper band) higher and a fifth fewer points.
 * From zero supplies, truncation error alone sets the step, with trtol back at 1, so the 325 ns before
@@ -85,7 +85,7 @@ let clock_hz = @vprobe_clock[dc]
 let t_release = @vprobe_release[dc]
 let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
 let step_limit = 1 / (@vprobe_points[dc] * tone)
-let t_end = t_release + 49 / clock_hz + 2.5n
+let t_end = t_release + 48 / clock_hz + 2.2n
 if @vprobe_power_up[dc] > 0.5
   let step_limit = 1n
   set xtrtol=1

@@ -3,10 +3,13 @@ Compare path offset, polarity, resolve time and hold droop
 .param per=4.0048n
 .param tlog=0.25n
 .param span_mv=6
-.param step_mv=0.5
+.param step_mv=1
 .param droop_ns=60
 .param band=1
 .options method=gear reltol=1e-4
+
+* 1 mV steps keep a run near 20 CPU seconds for the 120 runs of the offset row. Their quantisation
+* adds about 0.3 mV in quadrature to the sigma, which only raises it.
 
 * search timing
 * reset_x is high from the start, as while a band waits for its search, and falls with the
@@ -121,7 +124,7 @@ let ramp_slots = 2*span_mv/step_mv + 1
 let take_first = ramp_slots + 1
 let take_second = 2*ramp_slots + 3
 let t_done = (reset_cycles + code_cycles*(take_second + 4))*per + tlog
-let t_stop = t_done + 40e-9 + droop_ns*1e-9
+let t_stop = t_done + 41e-9 + droop_ns*1e-9
 echo "offset: band $&band, two ramps of $&ramp_slots slots, droop over $&droop_ns ns, run to $&t_stop s"
 tran 100p $&t_stop 0 200p
 let vh = v(vdd_lo)[0]/2
