@@ -9,14 +9,16 @@ vvdd_lo vdd_lo_source 0 dc {vdd_lo}
 rvdd_lo vdd_lo_source vdd_lo 0.1
 
 * logic levels after done: band's ring state, strobe and switches stopped
-* The drivers take the code, ring and strobe lines inverted.
+* The drivers take the code, ring and strobe lines inverted. The compare path is held in reset, so
+* that the nodes of its stored offset have a DC path at the operating point. With reset low they
+* float, and the operating point failed at ss_cold. Reset does not reach the RF path.
 vcode0 code0_logic_b 0 dc {vdd_lo}
 vcode1 code1_logic_b 0 dc {vdd_lo}
 vcode2 code2_logic_b 0 dc {vdd_lo}
 vring ring_logic_b 0 dc {(1 - band) * vdd_lo}
 vstrobe strobe_logic_b 0 dc {vdd_lo}
-vreset reset_logic 0 dc 0
-vreset_b reset_logic_b 0 dc {vdd_lo}
+vreset reset_logic 0 dc {vdd_lo}
+vreset_b reset_logic_b 0 dc 0
 vsample sample_logic 0 dc 0
 vsample_b sample_logic_b 0 dc {vdd_lo}
 vswap swap_logic 0 dc 0
