@@ -116,5 +116,6 @@ echo "unit_ratio = $&unit_ratio"
 
 echo "s11_db = $s11_worst"
 echo "k_min = $k_least"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

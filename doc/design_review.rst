@@ -90,7 +90,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R12
      - The calibrate run from zero supplies simulated 700 ns at a 25th of the carrier period (about 490,000 points, 1,175 to 1,400 CPU seconds), so CI took 102 minutes on 8 cores.
      - serious
-     - The search deck starts from the operating point with the tone on, releases rst_n 8 ns in, and takes 6 cycles a code (about 48 cycles in all). Each code's gain comes from an sp deck of the same netlist, and the drivers take one inverter a line.
+     - The search deck starts from the operating point with the tone on, releases rst_n 3 ns in, and takes 6 cycles a code (about 48 cycles in all). Each code's gain comes from an sp deck of the same netlist, and the drivers take one inverter a line.
      - cpu_s and tran_points of every calibrate run; the CPU sum of the whole run in the design notes
    * - R13
      - The bank did not reach the resonance at the slow corners (best code 0 with the gain still rising).
@@ -120,7 +120,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R18
      - Without the ring damper the lower band reaches the detector about 6 dB stronger than the upper.
      - serious
-     - The detector's output mirror is switched with the band (a ratio of 6 in the lower band, 22 in the upper).
+     - The detector's output mirror is switched with the band (a ratio of 8 in the lower band, 26 in the upper).
      - detector bench in both bands at every corner
    * - R19
      - With 4.3 to 5.7 mV of offset sigma the exchanged strobes could reject a better code by more than 0.5 dB.
@@ -135,7 +135,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R21
      - A larger off capacitance could carry neither the swing nor the range (on-off ratio 1.7).
      - serious
-     - Unit branches with a series MIM over two stacked switches, an on-off ratio near 2.6 per unit on the schematic.
+     - Unit branches with a series MIM over two stacked switches. The drawn bank's on-off ratio is about 2.3 at tt.
      - lv_stress row; best_code row; bank_span row of the capacitor bank's own configuration
    * - R22
      - The shared drain bias fell to 0.2 V with two branches on.

@@ -35,27 +35,38 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The calibrate rows at lret 0 and 60 pH and the short benches come from the whole signoff run in CI on a clean clone of commit 16ae418 (2026-12-22), which releases rst_n 400 ns after the rails. That run ended SIGNOFF FAIL, because its calibrate runs at the default lret had no value for lret, so the calibrated gain at 30 pH comes from `make calibrate` runs at tt with the current 300 ns timing (band 1 and band 0). A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
+The figures below come from one whole `signoff run signoff/lna.toml` in CI on a clean clone of commit c384f8e (2026-12-23), which ended SIGNOFF OPEN with every measured row met at every corner and only the rows of the parts not yet built open. The cascode pair, the ring switch and the capacitor bank are simulated from their extracted layout (capacitance only), and the bias, detector, compare path and drivers from their schematics. A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Calibrated gain at 28 GHz, tt (main_tt) | at least 8 dB | 12.17 dB | tt, lret 30 pH | met |
-| Calibrated gain, both bands (cal_gain) | at least 8 dB | 10.56 dB at lret 60 pH | ss_hot, upper band | met at lret 0 and 60 pH; lret 30 pH run at tt only |
-| Cycles from rst_n to done (cal_cycles) | at most 100 | 80.9 | every run | met |
-| Calibration error, lret 0 and 60 pH (cal_error) | at most 0.5 dB | 0.13 dB | ss_hot, upper band, 60 pH | met |
-| Supply current after calibration (supply) | at most 10 mA | 6.04 mA | tt | met |
-| Noise figure at 28 GHz (nf) | at most 5.5 dB | 3.50 dB | ss_hot | met |
-| Input reflection (s11) | at most -6 dB | -8.73 dB | ff_cold | met |
-| Stability factor (k_min) | at least 1 | 8.59 | ff_cold | met |
-| Switch stress at -20 dBm (lv_stress) | at most 1.2 V | 1.18 V | ss_cold | met |
+| Calibrated gain at 28 GHz, tt (main_tt) | at least 8 dB | 13.31 dB | tt, 30 pH | met |
+| Calibrated gain, both bands (cal_gain) | at least 8 dB | 11.23 dB | ss_hot, upper band | met |
+| Cycles from rst_n to done (cal_cycles) | at most 100 | 47.8 | every run | met |
+| Calibration error, lret 0 and 60 pH (cal_error) | at most 0.5 dB | 0.025 dB | tt, lower band, 60 pH | met |
+| Supply current after calibration (supply) | at most 10 mA | 6.55 mA | tt | met |
+| Noise figure (nf) | at most 5.5 dB | 3.59 dB | ss_hot | met |
+| Input reflection (s11) | at most -6 dB | -9.04 dB | ss_hot | met |
+| Stability factor (k_min) | at least 1 | 3.46 | ss_cold | met |
+| Switch stress at -20 dBm (lv_stress) | at most 1.2 V | 0.979 V | ff_cold | met |
 | Start-up time (startup) | at most 1000 ns | 202 ns | ss_hot | met |
-| Largest HBT Vce at 2.625 V (vce_max) | at most 1.5 V | 1.39 V | ff_cold | met |
-| Detector slope (slope) | at least 20 mV/dB | 25.5 mV/dB | ss_hot, upper band | met |
-| Offset sigma, 30 samples (offset) | at most 6 mV | 4.55 mV | tt | met |
+| Largest HBT Vce at 2.625 V (vce_max) | at most 1.5 V | 1.39 V | ss_hot | met |
+| Detector slope (slope) | at least 20 mV/dB | 21.3 mV/dB | ss_hot, upper band | met |
+| Offset sigma, 30 samples (offset) | at most 6 mV | 1.06 mV | tt | met |
 | Model gain error (model_gain), p1db | | | | not built, in signoff/pending |
 | Logic bench, reset test, flow | | | | not built, in signoff/pending |
 
-The project's own rows hold the start time within 250 ns (reset_wait, 202 ns at ss_hot) and the return to a calibrated band (band_return, met at tt in a `signoff sim` run of the modes bench on the files of commit 16ae418).
+The project's own rows in the same run:
+
+| Row | Bound | Worst | Status |
+|---|---|---|---|
+| Best code at the band tone, both bands, lret 0, 30 and 60 pH (best_code) | 1 to 6 | 1 (ss_cold, ss_hot) and 6 (ff_cold) | met |
+| Gain at rf_out against the sp gain of the chosen code (gain_agreement) | at most 0.2 dB | 0.108 dB (ss_hot) | met |
+| Calibration error of the search from zero supplies (power_up_error) | at most 0.5 dB | 0 dB (tt) | met |
+| Least detector HBT Vce at the tone plus 6 dB (det_vce_min) | at least 0.6 V | 0.710 V (ss_hot) | met |
+| Start time within the reset wait (reset_wait) | at most 250 ns | 202 ns (ss_hot) | met |
+| Band change mid-search, distinct band codes, band return (modes) | met | met at tt | met |
+
+The drawn blocks' own configurations end SIGNOFF PASS in the same CI run: the cascode pair's gain into a fixed load, the ring switch's Ron times Coff and the bank's span, each with DRC and LVS.
 
 ## Use
 
@@ -87,4 +98,4 @@ make test
 | rst_n | vdd_lo | low clears both stored codes, rising edge starts a search |
 | done, code[2:0] | vdd_lo | the applied band is calibrated, applied code |
 
-rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 210 ns at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.
+rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 203 ns at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.

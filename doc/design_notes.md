@@ -40,17 +40,21 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Held level lost at every exchange.** The old preamplifier's large input gates moved their charge, with Miller effect, between x and hold at each exchange, which pulled them together by about 30% of their difference per code at tt. The old offset bench sampled in every slot and hid it. The new preamplifier is small and neutralised by about 5 fF from each gate to the opposite drain, which leaves about 1% a code at tt.
 
+**Offset bench without vdd.** The offset row names the detector and the comparator, but the bench drove det from an ideal source at a guessed level and never used vdd, so signoff refused to judge the row at the corners. The bench now runs the bias block and the detector from vdd and vdd_lo, with the detector's input at vdd as the collector sits with no tone, and steps det by a current mirrored from a copy of the detector's load, so every threshold is taken from det as simulated. A current sized for the typical load gave steps of only 0.7 of the intended at ff_cold. The bench follows the search's 6-cycle codes with a one-cycle sample, and steps det by 1 mV a slot over plus and minus 6 mV to hold a run near 20 CPU seconds. A run whose threshold lies outside the ramp is counted in clipped_ramps, and its offset then reads as a lower bound. With 0.5 mV steps, 5 of 120 runs over the four corners clipped, at ss_hot and ff_cold (offset bench, `signoff sim signoff/lna.toml offset --corner tt,ss_cold,ss_hot,ff_cold`, 30 samples each, schematic).
+
 **Hold capacitor on the wrong rail.** The hold capacitor's bottom plate returned to gnd while the detector filter returns to vdd_lo, so a step on vdd_lo moved x and not hold. It now returns to vdd_lo.
 
 ## Calibration run
 
 **AC after the search impossible.** ngspice reinitialises every XSPICE instance for a new analysis, and the d_cosim instance cannot restart its Icarus simulation ("This VVP simulation has already run"). The calibrate bench is therefore a command (benches/calibrate.py) that runs two decks through the same header and netlist: the search on the whole circuit, and an sp deck of the analog part with the logic lines held at their levels after done, which gives the S21 of every code at the band tone.
 
-**Calibrate run too slow for CI.** From zero supplies with rst_n 300 ns after the rails, a tt run of the upper band had 492,760 points and took 1,225 CPU seconds, and a clean-clone CI run of that design took 102 minutes on 8 cores. The search deck now starts from the operating point with the tone on and releases rst_n 3 ns in, the search takes 6 cycles a code with a two-cycle reset (about 48 cycles from rst_n to done), every switch line passes one inverter from the logic's own inverse, and the step is a 20th of the carrier period. A tt run now has 103,590 points (lower band) or 113,890 (upper) and took 260 and 265 CPU seconds with eight runs at once (calibrate bench, tt, lret 30 pH, extracted core).
+**Calibrate run too slow for CI.** From zero supplies with rst_n 300 ns after the rails, a tt run of the upper band had 492,760 points and took 1,225 CPU seconds, and a clean-clone CI run of that design took 102 minutes on 8 cores. The search deck now starts from the operating point with the tone on and releases rst_n 3 ns in, the search takes 6 cycles a code with a two-cycle reset (about 48 cycles from rst_n to done), every switch line passes one inverter from the logic's own inverse, and the step is a 20th of the carrier period. In the CI run of commit c384f8e a tt run at 30 pH had 101,388 points (lower band) or 111,467 (upper) and took 218 and 240 CPU seconds, with eight runs at once.
 
 **A 20th of the period against a 25th.** At tt the 20th gave the same code and cycles as the 25th in both bands, with the gain at rf_out 0.005 dB (lower band) and 0.023 dB (upper band) higher (calibrate bench, tt, lret 30 pH, `--at period_points=20` and `25`).
 
 **Gain at rf_out 0.27 dB above the sp gain.** At lret 60 pH the lower band's gain at rf_out read 16.575 dB against 16.309 dB in sp. The trapezoidal rule at a fixed step h answers a tone f as the circuit would at (2/h) tan(pi f h), 0.8% high at a 20th of the period, and the sp gain of code 2 at 25.71 GHz is 16.521 dB. The search deck now pre-warps its source for the fixed step, so that the circuit responds as at the band tone. The same run then read 0.004 dB of difference (calibrate bench, tt, lret 60 pH). From zero supplies the truncation error sets the step, so that run keeps the tone as it is.
+
+**Operating point of the sp deck failing at ss_cold.** In the first clean-clone CI run of this cut every ss_cold calibrate run stopped in its sp deck, with "Timestep too small" at the core bias's xqa after gmin and source stepping. The sp deck held the logic lines as after done, with reset low, which leaves the preamplifier's stored-offset nodes with no DC path, and at ss_cold the off switches leak too little to define them. The sp deck now holds the compare path in reset, which gives the same S21 for every code to the printed digit (ss_cold, lower band, 30 pH).
 
 **Old search in a new run.** A run once chose its code with a search compiled from an older rtl/cal_search.sv, because build/cosim/cal_search.vvp was not rebuilt. calibrate.py now refuses a vvp older than any file in rtl/.
 
@@ -63,3 +67,45 @@ These notes keep each design failure met while the IP was built, with its cause 
 **Run cost not printed.** ngspice's `rusage` output does not reach the run log that signoff reads. The decks call benches/cpu_seconds.sh, which prints the CPU seconds of the calling ngspice from /proc, and calibrate.py prints its children's CPU time. tests/run checks the script against the time that the shell measures.
 
 **Band return test that could not tell the bands apart.** At tt both bands stored code 2. The modes deck now uses tones of 25 and 28.5 GHz, changes band during the first search, and stores code 3 in the lower band and 0 in the upper (modes bench, tt, before the last retune of the tank).
+
+## Records outside CI
+
+**Calibration with mismatch.** `make calibrate-mismatch` on commit c384f8e (tt, upper band, 30 pH, five fixed seeds, the drawn blocks extracted) chose code 3, the best code, for every seed, so cal_error was 0 dB for each of the five. The best code's S21 was 12.95, 13.21, 12.64, 13.36 and 12.83 dB, and each run took 219 to 259 CPU seconds.
+
+**Calibration at the slowest clock.** An earlier cut's 100 MHz run reached done and then stopped with "Timestep too small" in the detector's HBT, after fifty d_cosim messages that XSPICE time is behind vtime. Those messages come when ngspice rejects a time step after the co-simulation has already run to its end, which Icarus cannot undo. The failing device was the square-law detector's HBT, whose collector the review found driven down to 0.18 to 0.25 V near the tone. The cause was not traced further in that detector, which has since been replaced. With the rectifier that replaced it, `make calibrate CLOCK=100meg` on commit c384f8e (tt, upper band, 30 pH) reached done 47.2 cycles after rst_n, chose code 3, the best code, with 13.30 dB at rf_out against 13.28 dB in sp, in 272,420 points and 542 CPU seconds, and its log holds no time-step failure and no d_cosim message. The VBIC warning at the first operating point stays, as in every run.
+
+**Crossings.** `make crossings` on commit d731907 ran each block's shortest bench at corners that the specification does not list: slow and cold (ss, -20 C, 2.375 V), fast and hot on the low supply (ff, 85 C, 2.375 V, vdd_lo 1.14 V), and passives against transistors (ss with best-case res, cap and hbt, ff with worst-case), beside tt. The worst figure of each row at each corner is below. Every row is met at every corner. signoff runs the offset samples at the typical corner only, so the offset crossings rest on the tt figure. The configuration ends SIGNOFF FAIL because its kind expects every block drawn, and the detector, bias and compare path are still schematics.
+
+| Row | tt | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|
+| nf (dB) | 2.65 | 2.33 | 3.10 | 2.32 | 3.06 |
+| s11 (dB) | -10.6 | -10.1 | -10.5 | -9.77 | -9.48 |
+| k_min | 3.63 | 3.42 | 3.92 | 3.81 | 3.65 |
+| best code, both bands, 30 pH | 3 | 3 | 3 | 4 | 2 |
+| lv_stress (V) | 0.829 | 0.807 | 0.775 | 0.910 | 0.753 |
+| startup (ns) | 152 | 138 | 180 | 139 | 167 |
+| slope (mV/dB) | 41.4 | 39.4 | 29.1 | 55.4 | 29.1 |
+| det_vce_min (V) | 0.776 | 0.801 | 0.712 | 0.779 | 0.776 |
+| offset sigma (mV, 30 samples) | 1.06 | | | | |
+
+## Whole run
+
+The clean-clone CI run of commit c384f8e (`.ci/run` with an empty HOME on an 8-core machine) ended SIGNOFF OPEN for signoff/lna.toml, with only the model, logic and flow rows open, and SIGNOFF PASS for the three drawn blocks. It took 1,666 s of wall time (27.8 minutes), while the five mismatch runs and the 100 MHz run above shared the machine for about its first quarter of an hour. The runs of signoff/lna.toml printed 8,226 CPU seconds in all: 25 calibrate runs 5,452 (191 to 240 s each from the operating point, 326 s from zero supplies), modes 527, offset 541 (30 samples), detector 1,260, stress 391, startup 49 and noise 6. The sparams bench printed no CPU time in that run (about 3 s a corner in a later `signoff sim`), and the planted fault's reruns of the startup bench are not in the sum.
+
+| Row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cal_gain (dB, both bands, 30 pH) | 13.31 | 12.32 | 11.23 | 15.00 |
+| cal_error (dB, 0 and 60 pH) | 0.025 | 0 | 0 | 0 |
+| best code, least and most | 2, 4 | 1, 3 | 1, 3 | 3, 6 |
+| gain_agreement (dB) | 0.046 | 0.074 | 0.108 | 0.032 |
+| cal_cycles | 47.8 | 47.8 | 47.8 | 47.8 |
+| nf (dB) | 2.65 | 2.69 | 3.59 | 2.02 |
+| s11 (dB) | -10.57 | -9.64 | -9.04 | -9.32 |
+| k_min | 3.64 | 3.46 | 4.00 | 3.50 |
+| lv_stress (V) | 0.829 | 0.731 | 0.701 | 0.979 |
+| startup (ns) | 152 | 154 | 202 | 93 |
+| vce_max (V, at 2.625 V) | 1.325 | 1.355 | 1.394 | 1.386 |
+| slope (mV/dB) | 41.4 | 28.0 | 21.3 | 61.1 |
+| det_vce_min (V) | 0.777 | 0.822 | 0.710 | 0.830 |
+
+main_tt (13.31 dB), supply (6.55 mA), power_up_error (0 dB), offset (1.06 mV sigma over 30 samples) and the modes rows are judged at tt only, and all are met. Every figure comes from the schematic with the cascode pair, the ring switch and the capacitor bank extracted.
