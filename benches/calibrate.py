@@ -134,8 +134,8 @@ def main():
     codes = simulate("codes", compose(root / "benches/calibrate_codes.sp", folder, folder / "top.spice"), folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    run = figures(search, ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db",
-                           "supply_ma", "tran_points"], "the search deck")
+    printed = ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db", "supply_ma"]
+    run = figures(search, printed + ["tran_points"], "the search deck")
     names = [f"gain_code{code}_db" for code in CODES]
     gain_figures = figures(codes, names + ["codes_lret_ph"], "the codes deck")
     if abs(gain_figures["codes_lret_ph"] - run["lret_ph"]) > 1e-6:
@@ -143,7 +143,7 @@ def main():
     gains = {code: gain_figures[name] for code, name in zip(CODES, names)}
     result = calibration_figures(gains, int(run["cal_code"]), run["cal_gain_db"])
 
-    for name in ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db", "supply_ma"]:
+    for name in printed:
         print(f"{name} = {run[name]:.6g}")
     for code in CODES:
         print(f"gain_code{code}_db = {gains[code]:.6g}")

@@ -260,6 +260,18 @@ def multi_finger_nmos(top, layout, x, y, width, length, fingers, bar):
     return active, drain_bar, source_bar, gate_pad
 
 
+def mim_on_drains(top, layout, size, drain_bar, overlap):
+    """A square MIM 1 um above a drain bar, its bottom plate joined to the bar; returns its top plate."""
+    mim_cell = device(layout, "cmim", w=size, l=size)
+    mim_box = mim_cell.dbbox()
+    mim = place(top, mim_cell, drain_bar.center().x - (mim_box.left + mim_box.right) / 2,
+                drain_bar.top + 1.0 - mim_box.bottom)
+    bottom_plate = shapes_of(mim, "Metal5")[0]
+    stack(top, drain_bar, "Metal1", "Metal5")
+    rect(top, "Metal5", drain_bar.left, drain_bar.bottom, drain_bar.right, bottom_plate.bottom + overlap)
+    return shapes_of(mim, "TopMetal1")[0]
+
+
 # Sizes as in ip/ring_switch.spice
 RING = {"mim": "30u", "switch": ("140u", 56), "gate": ("rhigh", "0.5u", "1.45u"),
         "rtop": ("rhigh", "0.5u", "4.02u"), "rbot": ("rhigh", "0.5u", "2.37u")}
@@ -274,16 +286,9 @@ def ring_switch(layout):
     active, drain_bar, source_bar, gate_pad = multi_finger_nmos(top, layout, 0, 0, width, "0.13u", fingers, 1.5)
     stack(top, source_bar, "Metal1", "Metal4")
     port(top, "Metal4", "ring_a", source_bar)
-    stack(top, drain_bar, "Metal1", "Metal5")
 
     # place the series MIM above, its bottom plate on the drain bar
-    mim_cell = device(layout, "cmim", w=RING["mim"], l=RING["mim"])
-    mim_box = mim_cell.dbbox()
-    mim = place(top, mim_cell, drain_bar.center().x - (mim_box.left + mim_box.right) / 2,
-                drain_bar.top + 1.0 - mim_box.bottom)
-    plate = shapes_of(mim, "TopMetal1")[0]
-    bottom_plate = shapes_of(mim, "Metal5")[0]
-    rect(top, "Metal5", drain_bar.left, drain_bar.bottom, drain_bar.right, bottom_plate.bottom + 1.0)
+    plate = mim_on_drains(top, layout, RING["mim"], drain_bar, 1.0)
     port(top, "TopMetal1", "ring_b", plate)
 
     # lay the gate feed resistor along the poly bar, to the left
@@ -400,14 +405,7 @@ def bank_unit(top, layout, x):
         stack(top, db.DBox(low_end.left - 0.05, low, low_end.right + 0.05, high), "Metal1", "Metal2")
 
     # the MIM above the upper switch, its bottom plate on the drains, its top plate up to col
-    mim_cell = device(layout, "cmim", w=UNIT["mim"], l=UNIT["mim"])
-    mim_box = mim_cell.dbbox()
-    mim = place(top, mim_cell, drain_bar.center().x - (mim_box.left + mim_box.right) / 2,
-                drain_bar.top + 1.0 - mim_box.bottom)
-    plate = shapes_of(mim, "TopMetal1")[0]
-    bottom_plate = shapes_of(mim, "Metal5")[0]
-    stack(top, drain_bar, "Metal1", "Metal5")
-    rect(top, "Metal5", drain_bar.left, drain_bar.bottom, drain_bar.right, bottom_plate.bottom + 0.5)
+    plate = mim_on_drains(top, layout, UNIT["mim"], drain_bar, 0.5)
     rect(top, "TopMetal1", plate.left, plate.bottom, plate.right, COL_LINE[1])
 
 
