@@ -1,0 +1,3 @@
+// Search bench parameters that end the run
+// The simulation stops before any check, so the bench prints no summary and must fail.
+    $finish;

@@ -1,0 +1,4 @@
+// Garbled search bench parameters
+// The file stops in the middle of an assignment, so the bench must not compile.
+    rf.ip1db_dbm = -20.0;
+    detector.quiet_v =
