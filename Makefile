@@ -10,19 +10,15 @@ RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
 DRAWN_SWITCHES := ring_switch cap_bank
 
-.PHONY: all tools logic layout extract crossings calibrate calibrate-mismatch bench test signoff clean
+.PHONY: all setup tools logic layout extract crossings figures calibrate calibrate-mismatch bench test signoff clean
 
 all: tools logic layout extract
 
-# Check the tools before any deck runs
-tools:
-	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit lives under it)"; exit 1; }
-	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: the ihp-sg13g2 kit is missing under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
-	@command -v iverilog >/dev/null || { echo "error: Icarus Verilog (iverilog) is not on PATH"; exit 1; }
-	@command -v vvp >/dev/null || { echo "error: Icarus Verilog (vvp) is not on PATH"; exit 1; }
-	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH"; exit 1; }
-	@echo "tools: PDK_ROOT, ihp-sg13g2, ngspice, iverilog and signoff found"
+# Install what Debian serves and check the rest, before any deck runs
+setup:
+	bash scripts/setup.sh
+
+tools: setup
 
 # Compile the search for d_cosim
 logic: $(COSIM)
@@ -57,6 +53,18 @@ calibrate-mismatch: all
 # Crossings of process, temperature, supply and passives, outside CI
 crossings: all
 	signoff run crossings/lna_crossings.toml
+
+# Datasheet figures at the typical corner, outside CI, into doc/ (matplotlib from PyPI in build/venv)
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+figures: all $(PLOT_PYTHON)
+	signoff sim doc/figures/figures.toml response --corner tt
+	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --at power_up=0 --at record=1
+	$(PLOT_PYTHON) doc/figures/plot.py
 
 # Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)
 bench: all

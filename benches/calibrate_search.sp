@@ -68,9 +68,15 @@ vprobe_clock probe_clock 0 dc {clock}
 vprobe_release probe_release 0 dc {t_release}
 vprobe_power_up probe_power_up 0 dc {power_up}
 vprobe_points probe_points 0 dc {period_points}
+vprobe_record probe_record 0 dc {record}
 
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
+
+* keep the compare path's nodes for a record of the run
+if @vprobe_record[dc] > 0.5
+  save v(xlna.xanalog.det) v(xlna.xanalog.x) v(xlna.xanalog.hold) v(xlna.xanalog.strobe)
+end
 
 * run to 2.2 ns after the 48th cycle from rst_n, with a step of a 20th of the carrier period
 * Against a 25th at tt, a 20th gave the same code and cycles in both bands, with the gain at rf_out
@@ -130,5 +136,12 @@ echo "supply_ma = $&supply_ma"
 
 let points = length(time)
 echo "tran_points = $&points"
+
+* write the record
+if @vprobe_record[dc] > 0.5
+  set wr_singlescale
+  set wr_vecnames
+  wrdata calibration.txt v(rst_n) v(done) v(code0) v(code1) v(code2) v(xlna.xanalog.det) v(xlna.xanalog.x) v(xlna.xanalog.hold) v(xlna.xanalog.strobe)
+end
 .endc
 .end

@@ -7,22 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import calibrate  # noqa: E402
-
-failures = 0
-
-
-def check(name, ok):
-    global failures
-    print(("pass: " if ok else "FAIL: ") + name)
-    failures += not ok
+from checks import check  # noqa: E402
+import checks  # noqa: E402
 
 
 def fails(function, *arguments):
-    try:
-        function(*arguments)
-    except calibrate.BenchError as error:
-        return str(error)
-    return ""
+    return checks.fails(calibrate.BenchError, function, *arguments)
 
 
 # Peak at code 3, 1 dB a code on either side
@@ -73,5 +63,4 @@ with tempfile.TemporaryDirectory() as folder:
     check("a cell's file is left out with its own parts", ".subckt unit" not in flat and ".subckt bank" not in flat)
     check("a file of no listed cell is read in", ".subckt other" in flat and "xtop a b bank" in flat)
 
-print(f"{failures} failed")
-sys.exit(1 if failures else 0)
+checks.finish()
