@@ -10,7 +10,7 @@ RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
 DRAWN_SWITCHES := ring_switch cap_bank
 
-.PHONY: all tools logic layout extract crossings calibrate calibrate-mismatch bench test signoff clean
+.PHONY: all tools logic layout extract crossings calibrate calibrate-mismatch bench flow test signoff clean
 
 all: tools logic layout extract
 
@@ -61,6 +61,10 @@ crossings: all
 # Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)
 bench: all
 	signoff sim $(CONFIG) $(NAME) --corner $(CORNER)
+
+# Take the search logic through the stock OpenROAD flow and time it at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # Short tests of the logic and of the project's own scripts
 test: all
