@@ -7,23 +7,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 import run_flow  # noqa: E402
+from checks import check  # noqa: E402
+import checks  # noqa: E402
 
 CASES = ROOT / "tests/cases"
-failures = 0
-
-
-def check(name, ok):
-    global failures
-    print(("pass: " if ok else "FAIL: ") + name)
-    failures += not ok
 
 
 def fails(function, *arguments):
-    try:
-        function(*arguments)
-    except run_flow.FlowError as error:
-        return str(error)
-    return ""
+    return checks.fails(run_flow.FlowError, function, *arguments)
 
 
 def case(name):
@@ -77,5 +68,4 @@ unknown = case("flow_drc.lyrdb").replace("<category>'M1.b'</category>", "<catego
 check("an item of an unknown rule fails", "unknown rule" in fails(run_flow.layout_drc_count, unknown, "drc"))
 check("a missing report fails", "missing" in fails(run_flow.read, CASES / "flow_no_such_report.rpt"))
 
-print(f"{failures} failed")
-sys.exit(1 if failures else 0)
+checks.finish()
