@@ -10,7 +10,7 @@ RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
 DRAWN_SWITCHES := ring_switch cap_bank
 
-.PHONY: all tools logic layout extract crossings calibrate calibrate-mismatch bench test signoff clean
+.PHONY: all tools logic layout extract crossings calibrate calibrate-mismatch model model-record bench test signoff clean
 
 all: tools logic layout extract
 
@@ -53,6 +53,16 @@ calibrate: all
 # Calibrate with mismatch, five fixed seeds at the typical corner
 calibrate-mismatch: all
 	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --at power_up=0 --samples 5
+
+# Fit the model at one corner and compare it with the transistors' calibration (make model CORNER=ss_hot)
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Fit at one corner, then record the model's gain against power and frequency into build/model
+MODEL_RUN = build/signoff/lna.sim.model/spec/model/$(CORNER)
+
+model-record: model
+	python3 benches/model.py record $(MODEL_RUN)/lna_parameters.svh build/model $(CORNER)
 
 # Crossings of process, temperature, supply and passives, outside CI
 crossings: all

@@ -100,7 +100,7 @@ def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    print(f"calibrate: running {name}", flush=True)
+    print(f"{Path(sys.argv[0]).stem}: running {name}", flush=True)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
