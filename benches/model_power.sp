@@ -4,9 +4,9 @@ Coarse-band LNA detector level and output against input power for the model
 .param ftone=28g
 .param p_first=-44 p_step=3 steps=14 p_settle=-35
 .param dwell=5n edge=0.2n t_release=0.3n t_sweep=1n
-.param points=20
+.param points=16
 
-* Trapezoidal steps of a 20th of the period answer a tone as the circuit would at a slightly higher
+* Trapezoidal steps of a 16th of the period answer a tone as the circuit would at a slightly higher
 * frequency, so the source is pre-warped (as in the calibration's search deck).
 .param fsource={ftone * points / 3.14159265358979 * atan(3.14159265358979 / points)}
 

@@ -43,14 +43,14 @@ echo "sweep_lret_ph = $&lret_ph"
 set wr_singlescale
 set wr_vecnames
 
-* S21 of every band state, 16 to 46 GHz in 100 MHz steps
+* S21 of every band state, 16 to 46 GHz in 200 MHz steps
 foreach band 0 1
   alter vring dc = $high*(1 - $band)
   foreach code 0 1 2 3 4 5 6 7
     alter vcode0 dc = $high*(1 - $code%2)
     alter vcode1 dc = $high*(1 - floor($code/2)%2)
     alter vcode2 dc = $high*(1 - floor($code/4))
-    sp lin 301 16g 46g
+    sp lin 151 16g 46g
     let gain_db = db(S_2_1)
     wrdata s21_b{$band}_c{$code}.txt gain_db
     echo "swept band $band code $code"
