@@ -147,8 +147,11 @@ def main():
 
     # Resting offset of the compare path, without mismatch
     # The model's one offset changes sign with the exchange, so the common part of the two thresholds,
-    # under a millivolt, is left out.
-    offset = run_deck("offset", root / "benches/offset.sp", folder, top, root, {"band": BAND})
+    # under a millivolt, is left out. Without mismatch both thresholds lie within 2.2 mV at every corner,
+    # so the ramps span 4 mV, and the droop is not measured. That halves the deck's time. A threshold
+    # outside the ramp fails the bench as a clipped ramp.
+    offset = run_deck("offset", root / "benches/offset.sp", folder, top, root,
+                      {"band": BAND, "span_mv": 4, "droop_ns": 10})
     compare_figures = figures(offset, ["offset_mv", "offset_swapped_mv", "vref_v", "resolve_ns",
                                        "polarity_errors", "clipped_ramps"], "the offset deck")
     if compare_figures["polarity_errors"] != 0 or compare_figures["clipped_ramps"] != 0:

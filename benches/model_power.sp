@@ -2,8 +2,8 @@ Coarse-band LNA detector level and output against input power for the model
 
 .param band=1 lret=30p code=3
 .param ftone=28g
-.param p_first=-44 p_step=3 steps=14 p_settle=-35
-.param dwell=5n edge=0.2n t_release=0.3n t_sweep=1n
+.param p_first=-43 p_step=4 steps=10 p_settle=-35
+.param dwell=4n edge=0.2n t_release=0.3n t_sweep=1n
 .param points=16
 
 * Trapezoidal steps of a 16th of the period answer a tone as the circuit would at a slightly higher

@@ -32,6 +32,7 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 | RF core (amplifier, bias, detector, bank) | ip/rf_core.spice |
 | Top level | ip/lna_top.spice |
 | Search logic | rtl/cal_search.sv, rtl/cal_search_cosim.sv |
+| Real-number model | model/lna_model.sv, fitted by benches/model.py and model/fit.py |
 
 ## Results
 
@@ -84,7 +85,11 @@ Run the tests:
 make test
 ```
 
-`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Three records are made outside CI: `make calibrate CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch` calibrates five parts with mismatch (fixed seeds), and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
+`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Three records are made outside CI: `make calibrate CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch` calibrates five parts with mismatch (fixed seeds), and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). A fourth record uses the real-number model: `make model-record CORNER=tt` fits the model at one corner and writes its gain against input power at 28 GHz (power_tt.csv) and the gain of every band state from 22 to 32 GHz (frequency_tt.csv) into build/model. `make model CORNER=ss_hot` runs the model bench alone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
+
+## Model
+
+The real-number model (model/lna_model.sv) wraps the search logic with an RF path, a detector and a compare path whose parameters are fitted at each corner by the model bench. Every band state is one resonance, G(f) = Gpk / sqrt(1 + Q^2 (f/f0 - f0/f)^2), fitted to the sp gain from rf_in to rf_out within 3 dB of its peak. Compression is a Rapp curve fitted to a power sweep at 28 GHz in the upper band at the corner's best code, and the detector's level is fitted to the same sweep up to 6 dB above the band tone, the range that a search sees. Above it the model's detector is not held to the transistors'. The detector's time constant comes from its settling into the -35 dBm step, and the comparator's offset, reference and decision time from the offset bench without mismatch. The model then calibrates the upper band with the band tone and is compared with the transistors' calibration at the same corner (model_gain), and its input P1dB is read from a power sweep of the calibrated state (p1db).
 
 ## Ports
 
