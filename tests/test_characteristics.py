@@ -34,6 +34,8 @@ check("a negative figure keeps its sign", characteristics.summary(negative["s11"
 bands = characteristics.values(written(HEADER + 'cal_gain,tt band=0 lret=30p,16.6,dB,x\n'
                                        'cal_gain,tt band=1 lret=30p,13.3,dB,x\ncal_gain,ss_hot band=1,11.2,dB,x\n'))
 check("several typical figures give a range", characteristics.summary(bands["cal_gain"]) == ("11.2", "13.3 to 16.6", "16.6"))
+close = characteristics.values(written(HEADER + "cal_cycles,tt band=0,47.8078,,x\ncal_cycles,tt band=1,47.8081,,x\n"))
+check("typical figures equal when printed give one value", characteristics.summary(close["cal_cycles"])[1] == "47.8")
 quoted = characteristics.values(written(HEADER + 'offset,"tt, sigma of 30 samples",1.06,mV,x\n'))
 check("a quoted place is read", characteristics.summary(quoted["offset"]) == ("1.06", "1.06", "1.06"))
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BEGIN = "<!-- characteristics begin -->"
 END = "<!-- characteristics end -->"
 CONFIGS = ("signoff/lna.limits.toml", "signoff/lna.toml")
-TRANSISTORS = "transistors (cascode pair, ring switch and bank extracted, capacitance only)"
+TRANSISTORS = "transistors, drawn core extracted"
 SOURCES = {"model": "model fitted to transistors at each corner", "logic": "RTL in Icarus",
            "flow": "stock OpenROAD flow, routed"}
 
@@ -71,8 +71,8 @@ def summary(figures):
     every = [value for _, value in figures]
     typical = [value for where, value in figures if re.match(r"tt\b", where)]
     if typical:
-        low, high = min(typical), max(typical)
-        typ = number(low) if low == high else f"{number(low)} to {number(high)}"
+        low, high = number(min(typical)), number(max(typical))
+        typ = low if low == high else f"{low} to {high}"
     else:
         typ = ""
     return number(min(every)), typ, number(max(every))

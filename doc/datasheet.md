@@ -1,0 +1,91 @@
+# coarse-band-lna datasheet
+
+coarse-band-lna is a low-noise amplifier for the receive channel of a 5G millimetre-wave phased-array chip on IHP SG13G2. It covers 24.25 to 29.5 GHz in two bands and tunes itself at start-up. An inductively degenerated npn13G2 cascode drives a 50 ohm load through a lumped output match. Its load coil is coupled to a ground-shield ring, which an sg13_lv switch opens for the lower band (24.25 to 27.5 GHz) or shorts for the upper band (26.5 to 29.5 GHz). A 3-bit bank of cap_cmim branches on stacked sg13_lv switches trims the resonance within the band.
+
+At start-up you apply a -35 dBm tone at the band's calibration frequency. An HBT rectifier on the collector reads the level, a sample-and-compare stage holds the best level found so far, and a synthesisable search steps the bank code and keeps the code of peak level. Each band keeps its own code until rst_n is asserted again.
+
+The IP is delivered as transistor-level SPICE (ip/), the search as SystemVerilog (rtl/), a real-number model of the whole IP (model/), and klayout.db scripts for the drawn cells (layout/).
+
+## Block diagram
+
+```
+  vdd ── load coil ~~ ring ── MIM ── ring switch
+           │
+  col ─────┼── 7 x (MIM ── stacked switches) ── lret ── gnd
+   │       │
+   │   Q2 cascode ── cas_base          bias: PTAT reference with start-up,
+   │   Q1 core ── Lb ── rf_in          HBT mirror, beta helper
+   │   Le ── gnd
+   ├── output match ── rf_out
+   └── MIM ── rectifier ── mirrors ── det ── MIM ── x ──┬── exchange ── preamplifier ── StrongARM ── better
+                                                          └── hold switch ── hold ──┘
+  clk, rst_n, band ──> cal_search ──> code[2:0], ring_on, reset_x, sample, swap, strobe, done
+```
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| rf_in | input | 50 ohm | RF input, DC-coupled to the base feed through the input match |
+| rf_out | output | 50 ohm | RF output |
+| vdd | supply | 2.375 to 2.625 V | amplifier, bias and detector |
+| vdd_lo | supply | 1.14 to 1.26 V | compare path, switch drivers and search logic |
+| gnd | supply | | ground, returned through the ground inductance (lret, 30 pH nominal) |
+| band | input | vdd_lo | 0 selects the lower band (ring open), 1 the upper band (ring shorted) |
+| clk | input | vdd_lo | calibration clock, 100 to 250 MHz |
+| rst_n | input | vdd_lo | low clears both stored codes; the rising edge starts the search of the selected band |
+| code[2:0] | output | vdd_lo | the bank code applied now |
+| done | output | vdd_lo | high when the selected band is calibrated and its code is applied |
+
+## Operating sequence
+
+1. Ramp vdd and vdd_lo with rst_n low. The bias starts by itself from zero at every corner.
+2. Apply the band tone to rf_in from 50 ohm: -35 dBm at 25.5 GHz for the lower band or at 28 GHz for the upper band.
+3. Hold rst_n low for at least 300 ns after both rails reach 90% of their final value and the tone is present. The core current settles within 250 ns at every corner, and a search started earlier would see a gain that still rises.
+4. Release rst_n with the clock running. The search takes about 48 clock cycles (192 ns at 250 MHz), steps codes 1 to 7 against a held reference, and applies the best code. done then rises.
+5. Remove the tone. The code stays applied, and the compare path is idle.
+
+To calibrate the other band, change band and apply that band's tone. A change to a band that is already calibrated applies its stored code at once, with done high and no clock edge needed. A change to an uncalibrated band starts its search, which needs its tone. A band change in the middle of a search drops that search and stores nothing, so the band that was left searches again when it is next selected.
+
+The clock may run from 100 to 250 MHz. The upper limit is set by the search logic's timing (see Search logic), and the lower by the hold capacitor's droop over a search, shown at 100 MHz in the design notes.
+
+## Electrical characteristics
+
+Each row is held at every corner unless it names fewer. The four corners are tt (2.5 V, 1.2 V, 27 C), ss_cold (slow MOS, worst-case passives and HBT, 2.375 V, 1.14 V, -20 C), ss_hot (the same at 85 C) and ff_cold (fast, best-case, 2.625 V, 1.26 V, -20 C). The calibrate rows run at ground-return inductances of 0, 30 and 60 pH where they say so. Min and Max are over every corner and condition of the row, and Typ is the value at tt (a range where tt has several conditions, such as both bands). A figure from transistors with the drawn core extracted comes from ngspice with the cascode pair, the ring switch and the capacitor bank simulated from their extracted layout (capacitance only) and every other block from its schematic.
+
+<!-- characteristics begin -->
+<!-- characteristics end -->
+
+## Figures
+
+The curves below come from `make figures` at the typical corner, with the cascode pair, the ring switch and the bank extracted and every other block as its schematic.
+
+![S21 of every code in each band](s21_codes.png)
+
+The shaded span is the band and the dotted line its calibration tone.
+
+![S11 of both bands at code 3, and the noise figure of the upper band at code 3](s11_nf.png)
+
+![A calibration of the upper band at tt](calibration.png)
+
+The search steps codes 1 to 7, six cycles each, and returns to code 3, the code of lowest det. x follows det from the level that reset left, and hold takes x whenever a code is taken.
+
+Layouts of the drawn cells, made by `make layout`:
+
+| Cascode pair | Ring switch | Capacitor bank |
+|---|---|---|
+| ![cascode](../layout/cascode.png) | ![ring switch](../layout/ring_switch.png) | ![capacitor bank](../layout/cap_bank.png) |
+
+## Search logic
+
+rtl/cal_search.sv synchronises the band pin with two flops, holds x and hold at the reference for two cycles, then spends six cycles on each code: two strobes with the comparator's inputs exchanged between them, and one cycle of sample when both decisions say the new level is better. An unknown or unresolved decision reads as not better. One code and one calibrated flag are kept for each band.
+
+The search goes through the stock OpenROAD flow for ihp-sg13g2 at a 250 MHz clock (flow/, `make flow`), and is timed at the slow and fast corners with a 5% derate. Its routed figures are in the characteristics above (flow rows).
+
+## Model
+
+model/lna_model.sv is a real-number SystemVerilog model of the whole IP around the real search. Each band state is a resonance with its own peak frequency, Q and peak gain, compression is a smooth saturation set by the input P1dB, the detector's level falls with output power through a square law that saturates, and the compare path holds x and hold with an offset that changes sign with swap. Its parameters are assignments in lna_parameters.svh, which the model bench fits from block simulations at each corner (`make model CORNER=tt`). `make model-record CORNER=tt` writes the model's gain against input power and against frequency for every code into build/model/.
+
+## Limits of the views
+
+The coils (load, ring, Lb, Le, the output match and lret) are lumped coupled models with a stated Q, outside the drawn core. The extraction is capacitance only. Noise figures come from .noise on the RF core, since ngspice has no periodic noise analysis.
