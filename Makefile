@@ -74,6 +74,7 @@ $(PLOT_PYTHON):
 figures: all $(PLOT_PYTHON)
 	signoff sim doc/figures/figures.toml response --corner tt
 	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --at power_up=0 --at record=1
+	$(MAKE) model-record CORNER=tt
 	$(PLOT_PYTHON) doc/figures/plot.py
 
 # Run any other bench at one corner (make bench NAME=sparams CORNER=ss_hot)

@@ -3,6 +3,8 @@
 set -euo pipefail
 
 # Install what Debian serves
+sudo=""
+[ "$(id -u)" -eq 0 ] || sudo="sudo"
 need=()
 command -v make >/dev/null || need+=(make)
 command -v git >/dev/null || need+=(git)
@@ -12,10 +14,14 @@ command -v iverilog >/dev/null || need+=(iverilog)
 command -v yosys >/dev/null || need+=(yosys)
 if [ ${#need[@]} -gt 0 ]; then
   echo "setup: installing ${need[*]}"
-  sudo=""
-  [ "$(id -u)" -eq 0 ] || sudo="sudo"
   $sudo apt-get update -q
   $sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${need[@]}"
+fi
+
+# Install the Python packages that the benches import
+if ! python3 -c "import numpy" 2>/dev/null; then
+  echo "setup: installing numpy for python3"
+  python3 -m pip install -q numpy || $sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-numpy
 fi
 
 # Check what must be there before

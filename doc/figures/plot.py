@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet figures"""
 
+import csv
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -116,8 +119,74 @@ def calibration():
     save(figure, "calibration.png")
 
 
+def sweep_points(log):
+    """Input power, output power and detector level of each step of the model bench's power sweep."""
+    text = log.read_text() if log.exists() else ""
+    steps = sorted({int(k) for k in re.findall(r"(?m)^pin(\d+)_dbm = ", text)})
+    if not steps:
+        raise FigureError(f"{log} holds no power sweep; run make figures")
+    value = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
+    return [(value[f"pin{k}_dbm"], value[f"pout{k}_dbm"], value[f"det{k}_v"]) for k in steps]
+
+
+def model_parameters(path):
+    if not path.exists():
+        raise FigureError(f"{path} is missing; run make figures")
+    return {name: float(number) for name, number in re.findall(r"(?m)^\s*([\w.\[\]]+) = (\S+);", path.read_text())}
+
+
+def records(name):
+    path = ROOT / "build/model" / name
+    if not path.exists():
+        raise FigureError(f"{path} is missing; run make figures")
+    with open(path, newline="") as file:
+        return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(file)]
+
+
+def model_against_transistors():
+    folder = RUNS / "lna.sim.model/spec/model/tt"
+    points = sweep_points(folder / "power.log")
+    parameters = model_parameters(folder / "lna_parameters.svh")
+    power = records("power_tt.csv")
+    figure, (gain, detector) = plt.subplots(1, 2, figsize=SIZE)
+    gain.plot([row["pin_dbm"] for row in power], [row["gain_db"] for row in power], lw=1, label="model")
+    gain.plot([p for p, _, _ in points], [o - p for p, o, _ in points], "o", ms=3, label="transistors")
+    gain.set_xlabel("input power at 28 GHz (dBm)")
+    gain.set_ylabel("gain (dB), upper band, best code")
+    gain.legend(fontsize=7)
+    quiet = parameters["detector.quiet_v"]
+    square = parameters["detector.square_v_per_mw"]
+    saturation = parameters["detector.saturation_v"]
+    model_level = [quiet - saturation * math.tanh(square * 10 ** (o / 10) / saturation) for _, o, _ in points]
+    detector.plot([p for p, _, _ in points], model_level, lw=1, label="model")
+    detector.plot([p for p, _, _ in points], [d for _, _, d in points], "o", ms=3, label="transistors")
+    detector.axvline(-35, color="0.4", ls=":", lw=1)
+    detector.set_xlabel("input power at 28 GHz (dBm)")
+    detector.set_ylabel("det (V)")
+    detector.legend(fontsize=7)
+    for axis in (gain, detector):
+        axis.grid(alpha=0.3)
+    save(figure, "model_power.png")
+
+    frequency = records("frequency_tt.csv")
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for band, axis in zip(BANDS, axes):
+        for code in range(8):
+            rows = [row for row in frequency if row["band"] == band and row["code"] == code]
+            line, = axis.plot([row["freq_ghz"] for row in rows], [row["gain_db"] for row in rows], lw=1, label=str(code))
+            data = columns(folder / f"s21_b{band}_c{code}.txt")
+            kept = [(f / 1e9, g) for f, g in zip(data["frequency"], data["gain_db"]) if 22e9 <= f <= 32e9]
+            axis.plot([f for f, _ in kept][::3], [g for _, g in kept][::3], ".", ms=2, color=line.get_color())
+        axis.set_title(BANDS[band][0] + ": model (lines), transistors (dots)", fontsize=8)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("gain (dB)")
+    axes[1].legend(title="code", fontsize=7, title_fontsize=7, ncol=2)
+    save(figure, "model_frequency.png")
+
+
 def main():
-    for make in (s21_codes, s11_nf, calibration):
+    for make in (s21_codes, s11_nf, calibration, model_against_transistors):
         make()
 
 

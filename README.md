@@ -71,7 +71,7 @@ The drawn blocks' own configurations end SIGNOFF PASS in the same CI run: the ca
 
 ## Use
 
-You need the IHP SG13G2 kit under PDK_ROOT, ngspice 45 or later with XSPICE, Icarus Verilog and the `signoff` command, which is the project's sign-off tool. `make` stops with a message when one of them is missing.
+You need the IHP SG13G2 kit under PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (for the search logic's flow), a Python with the klayout module as PYTHON_EXE (for the layout scripts), and the `signoff` command, which is the project's sign-off tool. Every make target first runs scripts/setup.sh, as CI does. It installs from Debian what is missing of make, git, python3, ngspice, Icarus Verilog and Yosys, installs numpy when python3 lacks it, and stops with a message when a tool that no package serves is missing.
 
 Set up and run a calibration of the upper band at the typical corner:
 
@@ -85,7 +85,7 @@ Run the tests:
 make test
 ```
 
-`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Three records are made outside CI: `make calibrate CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch` calibrates five parts with mismatch (fixed seeds), and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). A fourth record uses the real-number model: `make model-record CORNER=tt` fits the model at one corner and writes its gain against input power at 28 GHz (power_tt.csv) and the gain of every band state from 22 to 32 GHz (frequency_tt.csv) into build/model. `make model CORNER=ss_hot` runs the model bench alone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
+`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Three records are made outside CI: `make calibrate CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch` calibrates five parts with mismatch (fixed seeds), and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). A fourth record uses the real-number model: `make model-record CORNER=tt` fits the model at one corner and writes its gain against input power at 28 GHz (power_tt.csv) and the gain of every band state from 22 to 32 GHz (frequency_tt.csv) into build/model. `make model CORNER=ss_hot` runs the model bench alone. `make flow` takes the search logic through the stock OpenROAD flow, and `make figures` makes the datasheet's plots in doc/ (matplotlib, installed from PyPI into build/venv). The datasheet is doc/datasheet.md. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
 
 ## Model
 

@@ -70,6 +70,14 @@ The shaded span is the band and the dotted line its calibration tone.
 
 The search steps codes 1 to 7, six cycles each, and returns to code 3, the code of lowest det. x follows det from the level that reset left, and hold takes x whenever a code is taken.
 
+![Gain and detector level against input power at 28 GHz, upper band, tt: model and transistors](model_power.png)
+
+The transistor points come from the model bench's power sweep at the corner's best code, and the lines from the model fitted to it. The detector is fitted up to 6 dB above the band tone, the range that a search sees, so above about -29 dBm the model's level stays above the transistors'.
+
+![Gain of every code in each band, tt: model and transistors](model_frequency.png)
+
+The lines are the model's resonances (`make model-record`), and the dots the S21 that the model bench fits them to. Each resonance is fitted within 3 dB of its peak, so the two part below about 24 GHz in the upper band.
+
 Layouts of the drawn cells, made by `make layout`:
 
 | Cascode pair | Ring switch | Capacitor bank |

@@ -68,6 +68,18 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Band return test that could not tell the bands apart.** At tt both bands stored code 2. The modes deck now uses tones of 25 and 28.5 GHz, changes band during the first search, and stores code 3 in the lower band and 0 in the upper (modes bench, tt, before the last retune of the tank).
 
+## Model, logic and flow
+
+**Model bench over its CPU budget.** The first cut of the model bench swept S21 in 100 MHz steps, stepped the power sweep at 5 ns and ran the offset bench's full ramps, and took up to 374 CPU seconds at ff_cold against a budget of 350 (`signoff sim signoff/lna.toml model`, four corners). S21 is now swept in 200 MHz steps, the power sweep takes 16 points a carrier period, and the offset deck runs plus and minus 4 mV ramps with 10 ns of droop. Against the longer version at ff_cold the input P1dB moved by about 0.1 dB and the detector's time constant by about 7%, and the four corners then took 255 to 306 CPU seconds.
+
+**Model parameters set during a run have no effect.** lna_rf and lna_detector recompute when their inputs change, so a parameter that a testbench sets through the hierarchy takes effect only at the next change of band, code, frequency or power. The logic bench sets each case's parameters with the tone off and then turns the tone on.
+
+**Negative slack in the flow.** The first routed run of the search missed setup by 0.064 ns at the slow corner on strobe and hold by 0.019 ns at the fast corner from better into the first vote (flow bench, `signoff sim signoff/lna.toml flow`). The output budget of strobe went to 1.75 ns and the hold margin to 0.1 ns, which met setup with 0.035 ns, and the least delay of better went to 0.3 ns, which met hold with 0.145 ns. better cannot change before strobe leaves the block, which in the routed block is at least 0.44 ns after the clock edge at the fast corner, so a least delay of 0.3 ns holds. The 1.25 ns left for the comparator's decision is a budget of the flow, not a figure of a comparator bench.
+
+**Comparator time in the flow's budget.** The flow's constraints give the comparator and its driver 1.25 ns from strobe to better. The offset bench's resolve time, taken at the decision closest to the threshold, read 1.16 to 1.52 ns over the corners in the model bench's runs without mismatch. A decision that late is one within about a millivolt of the threshold, and the search reads it as not better, as it reads any unresolved decision. The routed strobe leaves 0.44 ns after the edge at the fast corner, well inside its 1.75 ns budget, so the real circuit leaves the comparator more time than the budget does. The budget was not widened.
+
+**A model fault that stopped the bench.** The first model fault tried was a side select that read the latch outputs the wrong way round (ip/comparator.spice), which inverts every decision. The model bench stopped on it before printing any figure, because its offset deck found 8 polarity errors (`signoff sim signoff/lna.toml model --corner tt` on the patched copy). That is a refusal, not a figure of the model moving, so the planted fault is now a slip at the top level that feeds the ring driver from the logic's true ring line instead of its inverse. The model's blocks are driven by their own decks and do not see it. On the patched copy at tt the transistors' calibration of the upper band ran on the open ring and read 17.74 dB at 28 GHz against the model's 13.26 dB, so model.gain_error_db read 4.48 dB against its limit of 1 dB (same command, 317 CPU seconds).
+
 ## Records outside CI
 
 **Calibration with mismatch.** `make calibrate-mismatch` on commit c384f8e (tt, upper band, 30 pH, five fixed seeds, the drawn blocks extracted) chose code 3, the best code, for every seed, so cal_error was 0 dB for each of the five. The best code's S21 was 12.95, 13.21, 12.64, 13.36 and 12.83 dB, and each run took 219 to 259 CPU seconds.
