@@ -54,3 +54,7 @@ iverilog -g2012 -Wall -o "$work/reset_netlist.vvp" -s logic_reset_tb \
     "$work/cal_search_netlist.v" benches/logic_reset_tb.sv || fail "the reset test did not compile on the netlist"
 echo "running the reset test on the Yosys netlist"
 run "$work/reset_netlist.vvp" "$work/reset_netlist.log" unknown_outputs
+
+# Report the CPU time of this script and the tools that it ran
+ticks=$(getconf CLK_TCK)
+awk -v ticks="$ticks" '{printf "cpu_s = %.2f\n", ($14 + $15 + $16 + $17) / ticks}' "/proc/$$/stat"

@@ -26,7 +26,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - An offset that favours the new code walks the search down the flank of the peak.
      - serious
      - Two strobes per code with the inputs exchanged, a code is taken only when both agree, and an unresolved latch reads not better.
-     - logic smoke test in make test; the logic bench around the model is not built yet and is listed in signoff/pending
+     - logic bench around the model (logic_bench row: offsets of plus and minus 18 mV with the peak at every code in both bands, unresolved and unknown decisions) and its planted single-vote fault
    * - R4
      - StrongARM kickback into unequal input capacitances is a systematic offset of tens of millivolts.
      - serious
@@ -51,7 +51,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - A band change discarded the other band's code and searched again with no tone.
      - serious
      - One stored code and one calibrated flag per band, cleared by rst_n. A change to a calibrated band applies its code at once.
-     - logic smoke test, modes bench (band_return row)
+     - logic bench (return to a calibrated band with the clock stopped), modes bench (band_return row)
    * - R9
      - The off bank switches may not carry the -20 dBm swing.
      - serious
@@ -71,7 +71,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - A band change during a search stores a code measured in the wrong band and flags that band as calibrated.
      - serious
      - The search synchronises the band pin and drops a search whose band changes, storing nothing. A change to an uncalibrated band restarts at code 0.
-     - logic smoke test (change in both directions mid-search)
+     - logic bench and logic smoke test (change in both directions mid-search), modes bench (band_change row)
    * - C2
      - A search started at power-good can finish before the bias has settled, so a late code wins on rising gain.
      - serious

@@ -36,7 +36,7 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/lna.toml` in CI on a clean clone of commit c384f8e (2026-12-23), which ended SIGNOFF OPEN with every measured row met at every corner and only the rows of the parts not yet built open. The cascode pair, the ring switch and the capacitor bank are simulated from their extracted layout (capacitance only), and the bias, detector, compare path and drivers from their schematics. A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
+The figures below come from one whole `signoff run signoff/lna.toml` in CI on a clean clone of commit 908995d (2026-12-23), which ended SIGNOFF PASS with every row met at every corner and signoff/pending empty. The cascode pair, the ring switch and the capacitor bank are simulated from their extracted layout (capacitance only), and the bias, detector, compare path and drivers from their schematics. A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -53,8 +53,12 @@ The figures below come from one whole `signoff run signoff/lna.toml` in CI on a 
 | Largest HBT Vce at 2.625 V (vce_max) | at most 1.5 V | 1.39 V | ss_hot | met |
 | Detector slope (slope) | at least 20 mV/dB | 21.3 mV/dB | ss_hot, upper band | met |
 | Offset sigma, 30 samples (offset) | at most 6 mV | 1.06 mV | tt | met |
-| Model gain error (model_gain), p1db | | | | not built, in signoff/pending |
-| Logic bench, reset test, flow | | | | not built, in signoff/pending |
+| Model's calibrated gain against the transistors' at 28 GHz (model_gain) | at most 1 dB | 0.085 dB | ss_cold, model | met |
+| Input P1dB at 28 GHz (p1db, stretch) | at least -20 dBm | -14.0 dBm | ss_cold, model | met |
+| Failed checks of the search bench around the model (logic_bench) | 0 | 0 | Icarus | met |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | Icarus, RTL and a Yosys netlist | met |
+| Routing and DRC violations of the search (flow_violations) | 0 | 0 | stock OpenROAD flow | met |
+| Setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 0.035 ns, 0.145 ns | slow, fast | met |
 
 The project's own rows in the same run:
 
@@ -67,7 +71,7 @@ The project's own rows in the same run:
 | Start time within the reset wait (reset_wait) | at most 250 ns | 202 ns (ss_hot) | met |
 | Band change mid-search, distinct band codes, band return (modes) | met | met at tt | met |
 
-The drawn blocks' own configurations end SIGNOFF PASS in the same CI run: the cascode pair's gain into a fixed load, the ring switch's Ron times Coff and the bank's span, each with DRC and LVS.
+The three planted faults of signoff/lna.toml (a short cascode base resistor, a code taken on one vote, and the ring line fed from the wrong polarity at the top level) were each caught in the same run. The drawn blocks' own configurations end SIGNOFF PASS in the same CI run: the cascode pair's gain into a fixed load, the ring switch's Ron times Coff and the bank's span, each with DRC and LVS.
 
 ## Use
 

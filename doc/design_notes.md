@@ -102,6 +102,10 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 ## Whole run
 
+The clean-clone CI run of commit 908995d (`.ci/run` with an empty HOME on an 8-core machine, 2026-12-23) ended SIGNOFF PASS for signoff/lna.toml and for the three drawn blocks, with signoff/pending empty. The whole `.ci/run` took about 37 minutes of wall time, of which signoff/lna.toml took 2,197 s (1,667 s for its rows and 530 s for the three planted faults), while `make figures` shared the machine on one or two cores. The runs of signoff/lna.toml printed 9,898 CPU seconds: 25 calibrate runs 5,990 (196 to 320 s each), detector 1,222, model 1,091 (260 to 287 s a corner), modes 533, offset 498, stress 393, flow 101, startup 49, sparams 13 and noise 6. The faults' reruns printed 1,059 more (the model bench four times under the inverted ring line, 254 to 267 s each, and the startup bench four times), 10,957 in all. The logic bench printed no CPU time in that run; it now prints its own (about 1 s, checked against the time that the shell measures in `make test`).
+
+The earlier record below is of commit c384f8e, before the model, the logic bench and the flow.
+
 The clean-clone CI run of commit c384f8e (`.ci/run` with an empty HOME on an 8-core machine) ended SIGNOFF OPEN for signoff/lna.toml, with only the model, logic and flow rows open, and SIGNOFF PASS for the three drawn blocks. It took 1,666 s of wall time (27.8 minutes), while the five mismatch runs and the 100 MHz run above shared the machine for about its first quarter of an hour. The runs of signoff/lna.toml printed 8,226 CPU seconds in all: 25 calibrate runs 5,452 (191 to 240 s each from the operating point, 326 s from zero supplies), modes 527, offset 541 (30 samples), detector 1,260, stress 391, startup 49 and noise 6. The sparams bench printed no CPU time in that run (about 3 s a corner in a later `signoff sim`), and the planted fault's reruns of the startup bench are not in the sum.
 
 | Row | tt | ss_cold | ss_hot | ff_cold |
