@@ -26,7 +26,7 @@ The IP is delivered as transistor-level SPICE (ip/), the search as SystemVerilog
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| rf_in | input | 50 ohm | RF input, DC-coupled to the base feed through the input match |
+| rf_in | input | 50 ohm | RF input, AC-coupled by a cap_cmim |
 | rf_out | output | 50 ohm | RF output |
 | vdd | supply | 2.375 to 2.625 V | amplifier, bias and detector |
 | vdd_lo | supply | 1.14 to 1.26 V | compare path, switch drivers and search logic |
