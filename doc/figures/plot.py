@@ -2,7 +2,6 @@
 """Datasheet figures"""
 
 import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,6 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+from calibrate import BenchError, figures  # noqa: E402
+from fit import detector_v  # noqa: E402
+
 RUNS = ROOT / "build/signoff"
 OUT = ROOT / "doc"
 BANDS = {0: ("lower band, ring open", 24.25, 27.5, 25.5), 1: ("upper band, ring shorted", 26.5, 29.5, 28.0)}
@@ -121,12 +124,16 @@ def calibration():
 
 def sweep_points(log):
     """Input power, output power and detector level of each step of the model bench's power sweep."""
-    text = log.read_text() if log.exists() else ""
-    steps = sorted({int(k) for k in re.findall(r"(?m)^pin(\d+)_dbm = ", text)})
-    if not steps:
-        raise FigureError(f"{log} holds no power sweep; run make figures")
-    value = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-    return [(value[f"pin{k}_dbm"], value[f"pout{k}_dbm"], value[f"det{k}_v"]) for k in steps]
+    if not log.exists():
+        raise FigureError(f"{log} is missing; run make figures")
+    text = log.read_text()
+    try:
+        steps = range(int(figures(text, ["power_steps"], log)["power_steps"]))
+        value = figures(text, [f"{kind}{step}_{unit}" for step in steps
+                               for kind, unit in (("pin", "dbm"), ("pout", "dbm"), ("det", "v"))], log)
+    except BenchError as error:
+        raise FigureError(str(error)) from None
+    return [(value[f"pin{step}_dbm"], value[f"pout{step}_dbm"], value[f"det{step}_v"]) for step in steps]
 
 
 def model_parameters(path):
@@ -154,10 +161,8 @@ def model_against_transistors():
     gain.set_xlabel("input power at 28 GHz (dBm)")
     gain.set_ylabel("gain (dB), upper band, best code")
     gain.legend(fontsize=7)
-    quiet = parameters["detector.quiet_v"]
-    square = parameters["detector.square_v_per_mw"]
-    saturation = parameters["detector.saturation_v"]
-    model_level = [quiet - saturation * math.tanh(square * 10 ** (o / 10) / saturation) for _, o, _ in points]
+    model_level = [detector_v(o, parameters["detector.quiet_v"], parameters["detector.square_v_per_mw"],
+                              parameters["detector.saturation_v"]) for _, o, _ in points]
     detector.plot([p for p, _, _ in points], model_level, lw=1, label="model")
     detector.plot([p for p, _, _ in points], [d for _, _, d in points], "o", ms=3, label="transistors")
     detector.axvline(-35, color="0.4", ls=":", lw=1)
