@@ -32,8 +32,10 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes a fixed file name in the temporary folder, so each tree keeps its own
 layout: | tools
-	$(PYTHON_EXE) layout/draw_cells.py
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/draw_cells.py
 
 # Extract the drawn switches and join their fingers, so the benches simulate one device a switch
 extract: layout
