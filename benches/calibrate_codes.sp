@@ -23,6 +23,7 @@ vsample sample_logic 0 dc 0
 vsample_b sample_logic_b 0 dc {vdd_lo}
 vswap swap_logic 0 dc 0
 vswap_b swap_logic_b 0 dc {vdd_lo}
+vcheck check_logic 0 dc 0
 cbetter better 0 3f
 
 * 50 ohm ports
@@ -30,7 +31,7 @@ vin rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vout rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 xanalog rf_in rf_out vdd vdd_lo code0_logic_b code1_logic_b code2_logic_b ring_logic_b strobe_logic_b
-+ reset_logic reset_logic_b sample_logic sample_logic_b swap_logic swap_logic_b better 0 lna_analog
++ reset_logic reset_logic_b sample_logic sample_logic_b swap_logic swap_logic_b check_logic better 0 lna_analog
 + lret={lret}
 
 vprobe_ftone probe_ftone 0 dc {ftone}

@@ -49,7 +49,7 @@ rswap swap 0 500
 rswap_b swap_b vdd_lo 500
 
 xcore rf_in rf_out vdd vdd_lo ring_gate code0 code1 code2 det 0 rf_core lret={lret}
-xhold vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b sample_hold
+xhold vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b vdd_lo sample_hold
 
 * output against the source in quadrature
 bout_i out_i 0 v = v(rf_out) * sin(2 * 3.14159265358979 * fsource * time)

@@ -41,11 +41,12 @@ rload rf_out 0 50
 
 * pin loads
 cdone done 0 5f
+ccal_fail cal_fail 0 5f
 ccode0 code0 0 5f
 ccode1 code1 0 5f
 ccode2 code2 0 5f
 
-xlna rf_in rf_out vdd vdd_lo band clk rst_n done code0 code1 code2 0 lna_top
+xlna rf_in rf_out vdd vdd_lo band clk rst_n done cal_fail code0 code1 code2 0 lna_top
 
 * lines that the logic holds in reset
 * d_cosim presents zeros at the operating point, and the drivers take most lines inverted, so every

@@ -8,6 +8,11 @@ Compare path offset, polarity, resolve time and hold droop
 .param band=1
 .options method=gear reltol=1e-4
 
+* start the operating point from the rails
+* From all nodes at zero, the HBTs' self-heating gave NaN at the first iteration for one mismatch
+* sample at tt, and gmin and source stepping then failed.
+.nodeset v(vdd)={vdd} v(vdd_lo)={vdd_lo} v(det_lo)={vdd_lo}
+
 * 1 mV steps keep a run near 20 CPU seconds for the 120 runs of the offset row. Their quantisation
 * adds about 0.3 mV in quadrature to the sigma, which only raises it.
 
@@ -15,7 +20,9 @@ Compare path offset, polarity, resolve time and hold droop
 * reset_x is high from the start, as while a band waits for its search, and falls with the
 * second edge. Each code then takes a slot of 6 cycles: apply and settle in cycles 0 and 1, strobe
 * in cycle 2, exchange in cycle 3, strobe again in cycle 4, and sample in cycle 5 only when the
-* code is taken. Every line changes tlog after its clock edge.
+* code is taken. Every line changes tlog after its clock edge, the routed clock-to-output of strobe
+* that the search's co-simulation also uses. The search captures each decision at the falling edge in
+* the middle of its strobe, so the comparator has half a period less tlog.
 .param reset_cycles=2
 .param slot={6*per}
 .param t_code={reset_cycles*per+tlog}
@@ -25,6 +32,7 @@ Compare path offset, polarity, resolve time and hold droop
 .param t_search={t_code+(take_second+1)*slot}
 .param t_reset={t_search+slot}
 .param t_done={t_reset+2*slot}
+.param t_check={t_done+20n}
 
 * supplies
 * The detector's load returns through vdet_lo, so idle_ua reads the compare path alone.
@@ -72,6 +80,8 @@ vtake take 0 pwl(0 0 {t_code+take_first*slot} 0 {t_code+take_first*slot+100p} 1
 + {t_code+(take_first+1)*slot} 1 {t_code+(take_first+1)*slot+100p} 0
 + {t_code+take_second*slot} 0 {t_code+take_second*slot+100p} 1
 + {t_search} 1 {t_search+100p} 0 {t_reset} 0 {t_reset+100p} 1 {t_done} 1 {t_done+100p} 0)
+vcheck check_src 0 pwl(0 0 {t_check} 0 {t_check+100p} {vdd_lo})
+rcheck check_src check_in 500
 bstrobe_b strobe_b_src 0 v = {vdd_lo} - (v(first) + v(second))*v(search)
 bswap swap_src 0 v = v(exchange)*v(search)
 bswap_b swap_b_src 0 v = {vdd_lo} - v(exchange)*v(search)
@@ -95,9 +105,9 @@ rring_b ring_b_src ring_in_b 500
 
 * compare path
 xdrv vdd_lo 0 code0_in_b code1_in_b code2_in_b ring_in_b strobe_in_b reset_in reset_in_b
-+ sample_in sample_in_b swap_in swap_in_b code0 code1 code2 ring_gate strobe reset_x reset_x_b
-+ sample sample_b swap swap_b drivers
-xfe vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b sample_hold
++ sample_in sample_in_b swap_in swap_in_b check_in code0 code1 code2 ring_gate strobe reset_x reset_x_b
++ sample sample_b swap swap_b check_b drivers
+xfe vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b check_b sample_hold
 xcmp vdd_lo inp inn strobe swap better 0 comparator
 
 * bank and ring switch gate loads
@@ -142,8 +152,8 @@ echo "det_rest_v = $&det_rest_v"
 echo "ring_gate_v = $&ring_gate_v"
 
 * find the first better strobe of each ramp and order
-* A decision is read 50 ps before the clock edge that ends its strobe cycle, where the logic
-* samples it, and det is read in the middle of that strobe. The ramp after reset is referred to
+* A decision is read 50 ps before the falling edge in its strobe cycle, where the logic
+* captures it, and det is read in the middle of that strobe. The ramp after reset is referred to
 * det during reset, the second one to det at the end of its sample. The threshold lies halfway
 * between det at the first better strobe and det at the same strobe one slot before, and the
 * slower of those two decisions gives the resolve time.
@@ -176,7 +186,7 @@ while ramp lt 2
     let k = 0
     while k lt ramp_slots
       let t_edge = (reset_cycles + code_cycles*(ramp_start[ramp] + k) + strobe_cycle[order])*per
-      let t_read = t_edge + per - 50e-12
+      let t_read = t_edge + per/2 - 50e-12
       meas tran b_read find v(better) at=$&t_read
       if found eq 0
         if b_read gt vh
@@ -247,7 +257,7 @@ while ramp lt 2
   let n = 0
   while n lt 4
     let check_slot = ramp_start[ramp] + ramp_slots + floor(n/2)
-    let t_read = (reset_cycles + 1 + code_cycles*check_slot + strobe_cycle[n - 2*floor(n/2)])*per - 50e-12
+    let t_read = (reset_cycles + code_cycles*check_slot + strobe_cycle[n - 2*floor(n/2)] + 0.5)*per - 50e-12
     meas tran b_read find v(better) at=$&t_read
     let seen = 0
     if b_read gt vh
@@ -270,7 +280,18 @@ meas tran hold_settled find v(hold) at=$&t_settled
 let sample_error_mv = abs(x_settled - hold_settled)*1e3
 echo "sample_error_mv = $&sample_error_mv"
 
-* measure the droop with every switch off, after the last sample has settled
+* measure the tone check's step of x against hold, 20 ns after check rises, with x and hold floating
+let t_check = t_done + 20e-9
+let t_before = t_check - 1e-9
+let t_after = t_check + 19e-9
+meas tran step_before find v(x) at=$&t_before
+meas tran hold_before find v(hold) at=$&t_before
+meas tran step_after find v(x) at=$&t_after
+meas tran hold_after find v(hold) at=$&t_after
+let check_step_mv = ((step_before - hold_before) - (step_after - hold_after))*1e3
+echo "check_step_mv = $&check_step_mv"
+
+* measure the droop with every switch off and check high, after the last sample has settled
 let t_start = t_done + 40e-9
 let t_end = t_start + droop_ns*1e-9
 meas tran hold_start find v(hold) at=$&t_start

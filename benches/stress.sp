@@ -70,71 +70,114 @@ set off_drain_low = 10
 set ring_low = 10
 set ring_open_low = 10
 
-* run each band and code from its own operating point
+* band tones, each run stepped at a 25th of its carrier period
+set tone_b0 = 25.5e9
+set tone_b1 = 28e9
+let tone_b0_ghz = $tone_b0/1e9
+let tone_b1_ghz = $tone_b1/1e9
+echo "tone_b0_ghz = $&tone_b0_ghz"
+echo "tone_b1_ghz = $&tone_b1_ghz"
+
+* run every band and code at -20 dBm, then raise the worst state's tone until it reaches 1.2 V
 * Each state starts from a reset circuit, because an operating point that starts from the
-* previous run's last time point can fail at ff_cold.
-foreach band 0 1
-  if $band = 0
-    set tone = 25.5e9
-    set step = 1.57e-12
+* previous run's last time point can fail at ff_cold. The stress grows about as the tone's
+* amplitude, so each raise is a secant step in dB between the last two runs, and three raises
+* bring it within a few millivolts of 1.2 V. Every figure that crosses runs is a shell variable,
+* because destroy removes the vectors of each run's plot.
+set limit_v = 1.2
+set runs = 19
+set run = 0
+set worst_band = 0
+set worst_code = 0
+set worst_peak = 0
+set dbm_before = -20
+set peak_before = 0
+set dbm_last = -20
+set peak_last = 0
+while $run < $runs
+  if $run < 16
+    let band_now = floor($run/8)
+    let code_now = $run - 8*band_now
+    let power_dbm = -20
   else
-    set tone = 28e9
-    set step = 1.43e-12
+    let band_now = $worst_band
+    let code_now = $worst_code
+    if $run = 16
+      let power_dbm = -20 + 20*log10($limit_v/$worst_peak)
+    else
+      let power_dbm = $dbm_last + ($dbm_last - $dbm_before)*($limit_v - $peak_last)/($peak_last - $peak_before)
+    end
   end
-  foreach code 0 1 2 3 4 5 6 7
-    reset
-    alter vring dc = $high*$band
-    alter @vin[sin] = [ 0 0.0632 $tone ]
-    alter vcode0 dc = $high*($code%2)
-    alter vcode1 dc = $high*(floor($code/2)%2)
-    alter vcode2 dc = $high*floor($code/4)
-    tran $step $stop 0 $step
+  set band = "$&band_now"
+  set code = "$&code_now"
+  set power = "$&power_dbm"
+  let emf = 0.0632*10^(($power + 20)/20)
+  set emf = "$&emf"
+  if $band = 0
+    set tone = $tone_b0
+  else
+    set tone = $tone_b1
+  end
+  let step = 1/(25*$tone)
+  set step = "$&step"
+  reset
+  alter vring dc = $high*$band
+  alter @vin[sin] = [ 0 $emf $tone ]
+  alter vcode0 dc = $high*($code%2)
+  alter vcode1 dc = $high*(floor($code/2)%2)
+  alter vcode2 dc = $high*floor($code/4)
+  tran $step $stop 0 $step
 
-    * ring switch, source and bulk on gnd, gate only when open
-    let ring_drain = v(xcore.xring.drain)
-    let stress = abs(ring_drain)
-    if $band = 0
-      let ring_vdg = abs(ring_drain - v(xcore.xring.gate_in))
-      let ring_vsg = abs(v(xcore.xring.gate_in))
-      let stress = stress + (ring_vdg gt stress)*(ring_vdg - stress)
-      let stress = stress + (ring_vsg gt stress)*(ring_vsg - stress)
+  * ring switch, source and bulk on gnd, gate only when open
+  let ring_drain = v(xcore.xring.drain)
+  let stress = abs(ring_drain)
+  if $band = 0
+    let ring_vdg = abs(ring_drain - v(xcore.xring.gate_in))
+    let ring_vsg = abs(v(xcore.xring.gate_in))
+    let stress = stress + (ring_vdg gt stress)*(ring_vdg - stress)
+    let stress = stress + (ring_vsg gt stress)*(ring_vsg - stress)
+  end
+
+  * bank stacks, bulk and lower source on bank_gnd, gates only when off
+  let bank_gnd = v(xcore.bank_gnd)
+  let drain_node = ring_drain*0 + 10
+  let off_node = ring_drain*0 + 10
+  foreach index 1 2 3 4 5 6 7
+    set bit = $unit_bits[$index]
+    set off = 0
+    if floor($code/2^$bit)%2 = 0
+      set off = 1
     end
-
-    * bank stacks, bulk and lower source on bank_gnd, gates only when off
-    let bank_gnd = v(xcore.bank_gnd)
-    let drain_node = ring_drain*0 + 10
-    let off_node = ring_drain*0 + 10
-    foreach index 1 2 3 4 5 6 7
-      set bit = $unit_bits[$index]
-      set off = 0
-      if floor($code/2^$bit)%2 = 0
-        set off = 1
-      end
-      let gate_top = v(xcore.xbank.gate_top{$bit}) - bank_gnd
-      let gate_bot = v(xcore.xbank.gate_bot{$bit}) - bank_gnd
-      set unit_drain = $unit_drains[$index]
-      set unit_mid = $unit_mids[$index]
-      let drain = v(xcore.xbank.$unit_drain) - bank_gnd
-      let mid = v(xcore.xbank.$unit_mid) - bank_gnd
-      let terms = abs(drain - mid)
-      let terms = terms + (abs(drain) gt terms)*(abs(drain) - terms)
-      let terms = terms + (abs(mid) gt terms)*(abs(mid) - terms)
-      if $off = 1
-        let terms = terms + (abs(drain - gate_top) gt terms)*(abs(drain - gate_top) - terms)
-        let terms = terms + (abs(mid - gate_top) gt terms)*(abs(mid - gate_top) - terms)
-        let terms = terms + (abs(mid - gate_bot) gt terms)*(abs(mid - gate_bot) - terms)
-        let terms = terms + (abs(gate_bot) gt terms)*(abs(gate_bot) - terms)
-        let off_node = off_node + (drain lt off_node)*(drain - off_node)
-        let off_node = off_node + (mid lt off_node)*(mid - off_node)
-      end
-      let stress = stress + (terms gt stress)*(terms - stress)
-      let drain_node = drain_node + (drain lt drain_node)*(drain - drain_node)
-      let drain_node = drain_node + (mid lt drain_node)*(mid - drain_node)
+    let gate_top = v(xcore.xbank.gate_top{$bit}) - bank_gnd
+    let gate_bot = v(xcore.xbank.gate_bot{$bit}) - bank_gnd
+    set unit_drain = $unit_drains[$index]
+    set unit_mid = $unit_mids[$index]
+    let drain = v(xcore.xbank.$unit_drain) - bank_gnd
+    let mid = v(xcore.xbank.$unit_mid) - bank_gnd
+    let terms = abs(drain - mid)
+    let terms = terms + (abs(drain) gt terms)*(abs(drain) - terms)
+    let terms = terms + (abs(mid) gt terms)*(abs(mid) - terms)
+    if $off = 1
+      let terms = terms + (abs(drain - gate_top) gt terms)*(abs(drain - gate_top) - terms)
+      let terms = terms + (abs(mid - gate_top) gt terms)*(abs(mid - gate_top) - terms)
+      let terms = terms + (abs(mid - gate_bot) gt terms)*(abs(mid - gate_bot) - terms)
+      let terms = terms + (abs(gate_bot) gt terms)*(abs(gate_bot) - terms)
+      let off_node = off_node + (drain lt off_node)*(drain - off_node)
+      let off_node = off_node + (mid lt off_node)*(mid - off_node)
     end
+    let stress = stress + (terms gt stress)*(terms - stress)
+    let drain_node = drain_node + (drain lt drain_node)*(drain - drain_node)
+    let drain_node = drain_node + (mid lt drain_node)*(mid - drain_node)
+  end
 
-    * read both windows
-    meas tran onset_peak max stress from=$onset_from to=$onset_to
-    meas tran settled_peak max stress from=$settled_from to=$settled_to
+  * read both windows
+  meas tran onset_peak max stress from=$onset_from to=$onset_to
+  meas tran settled_peak max stress from=$settled_from to=$settled_to
+  let state_peak = onset_peak
+  if settled_peak > onset_peak
+    let state_peak = settled_peak
+  end
+  if $run < 16
     meas tran state_low min drain_node from=$onset_from to=$settled_to
     meas tran state_off_low min off_node from=$onset_from to=$settled_to
     meas tran state_ring min ring_drain from=$onset_from to=$settled_to
@@ -162,8 +205,22 @@ foreach band 0 1
         set ring_open_low = "$&state_ring"
       end
     end
-    destroy
+    if state_peak > $worst_peak
+      set worst_peak = "$&state_peak"
+      set worst_band = $band
+      set worst_code = $code
+    end
+    set peak_last = $worst_peak
+  else
+    echo "state b{$band} c{$code}: peak $&state_peak V at $power dBm"
+    set dbm_before = $dbm_last
+    set peak_before = $peak_last
+    set dbm_last = $power
+    set peak_last = "$&state_peak"
   end
+  destroy
+  let next = $run + 1
+  set run = "$&next"
 end
 
 * take the larger of the onset and settled peaks
@@ -178,6 +235,14 @@ echo "drain_min_v = $drain_low"
 echo "off_drain_min_v = $off_drain_low"
 echo "ring_min_v = $ring_low"
 echo "ring_open_min_v = $ring_open_low"
+
+* input power at which the worst state reaches 1.2 V, by a last secant step, and how close the last run came
+let limit_dbm = $dbm_last + ($dbm_last - $dbm_before)*($limit_v - $peak_last)/($peak_last - $peak_before)
+let limit_miss_mv = abs($peak_last - $limit_v)*1e3
+echo "limit_band = $worst_band"
+echo "limit_code = $worst_code"
+echo "limit_input_dbm = $&limit_dbm"
+echo "limit_miss_mv = $&limit_miss_mv"
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -1,7 +1,7 @@
 * Switch and strobe drivers
 .subckt drivers vdd_lo gnd code0_in_b code1_in_b code2_in_b ring_in_b strobe_in_b reset_in reset_in_b
-+ sample_in sample_in_b swap_in swap_in_b code0 code1 code2 ring_gate strobe reset_x reset_x_b sample sample_b
-+ swap swap_b
++ sample_in sample_in_b swap_in swap_in_b check_in code0 code1 code2 ring_gate strobe reset_x reset_x_b sample
++ sample_b swap swap_b check_b
 
 * One inverter a line. The logic delivers both polarities, so each switch pair gets matched edges.
 
@@ -39,4 +39,9 @@ xmwtp swap swap_in_b vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6
 xmwtn swap swap_in_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmwip swap_b swap_in vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmwin swap_b swap_in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* tone check step, about 15 fF
+* This line alone takes the true polarity, because its MIM must pull x down while check is high.
+xmckp check_b check_in vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmckn check_b check_in gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends drivers

@@ -1,11 +1,19 @@
 * Compare front end
-.subckt sample_hold vdd_lo det reset_x sample swap x hold inp inn gnd reset_x_b sample_b swap_b
+.subckt sample_hold vdd_lo det reset_x sample swap x hold inp inn gnd reset_x_b sample_b swap_b check_b
 
 * coupling and hold capacitors
 * Bottom plate of the coupling capacitor faces det, so x and hold both see a top plate.
 xcc x det cap_cmim w=26u l=26u
 * The hold bottom plate returns to vdd_lo like the detector filter, so supply steps move x and hold alike.
 xch hold vdd_lo cap_cmim w=26u l=26u
+
+* tone check step
+* check_b rests at vdd_lo and falls during the tone check, which lowers x by about 16 mV against
+* the 1 pF at x once det has settled back. The threshold must stay well above the take threshold
+* and well below the 2 dB or more by which the worse end of the bank falls short of the best code.
+* hold carries the same MIM to vdd_lo, so both inputs keep equal capacitance.
+xcstep x check_b cap_cmim w=3u l=3u
+xcstep_hold hold vdd_lo cap_cmim w=3u l=3u
 
 * reference divider
 * Every leg is the same rhigh width, so vref (0.92) and vbias (0.58) track vdd_lo by ratio over corners.
