@@ -5,14 +5,14 @@ module logic_reset_tb;
 
     localparam real HALF_PERIOD_NS = 2.0024;
     localparam int RESET_CYCLES = 2;
-    localparam int OUTPUT_COUNT = 7;
+    localparam int OUTPUT_COUNT = 9;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
     logic band = 1'bx;
     logic better = 1'bx;
     logic [2:0] code;
-    logic ring_on, reset_x, sample, swap, strobe, done;
+    logic ring_on, reset_x, sample, swap, strobe, check, done, cal_fail;
 
     int unknown_outputs = 0;
 
@@ -22,7 +22,7 @@ module logic_reset_tb;
 
     function automatic int count_unknown();
         return $isunknown(code) + $isunknown(ring_on) + $isunknown(reset_x) + $isunknown(sample)
-            + $isunknown(swap) + $isunknown(strobe) + $isunknown(done);
+            + $isunknown(swap) + $isunknown(strobe) + $isunknown(check) + $isunknown(done) + $isunknown(cal_fail);
     endfunction
 
     function automatic string unknown_names();
@@ -33,7 +33,9 @@ module logic_reset_tb;
         if ($isunknown(sample)) names = {names, " sample"};
         if ($isunknown(swap)) names = {names, " swap"};
         if ($isunknown(strobe)) names = {names, " strobe"};
+        if ($isunknown(check)) names = {names, " check"};
         if ($isunknown(done)) names = {names, " done"};
+        if ($isunknown(cal_fail)) names = {names, " cal_fail"};
         return names;
     endfunction
 

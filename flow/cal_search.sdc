@@ -14,23 +14,22 @@ set_timing_derate -early 0.95
 # The comparator's output stage (1 um devices) is about as strong as a unit buffer.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 # The code bit 2 driver has 24 um of gate, taken as 40 fF with its wire, and the strobe, reset, sample and swap
-# drivers have 6 um at most, taken as 15 fF.
+# drivers have 6 um at most, taken as 15 fF. check is given the same 15 fF.
 set_load 0.015 [all_outputs]
 set_load 0.04 [get_ports {code[*] ring_on}]
 
 # Budget the driver lines
 # Every line must reach its driver within 2 ns of the clock pin's edge, so the switches move together early in the cycle.
-# strobe must be out within 1.75 ns to leave the comparator its time.
 set_output_delay -clock clk -max 2.0 [all_outputs]
-set_output_delay -clock clk -max 2.25 [get_ports strobe]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# Budget the comparator decision
-# better is sampled at the edge that ends the strobe cycle. Strobe leaves within 1.75 ns, the comparator and its
-# driver get 1.25 ns, and better must be at the port 1 ns before the edge.
-# better moves only after strobe does, and the routed block's strobe left 0.44 ns after the edge at the fast
-# corner, so 0.3 ns is its least delay.
-set_input_delay -clock clk -max 3.0 [get_ports better]
+# Budget strobe and the decision
+# better is launched by the rising edge that raises strobe and captured by a falling-edge flop half a period
+# later. strobe must leave within 1 ns of the clock pin's edge (2.9 ns of output delay and the uncertainty), and
+# better must reach the port within 1.8 ns of it, which leaves the comparator and its driver 0.8 ns.
+set_output_delay -clock clk -max 2.9 [get_ports strobe]
+set_input_delay -clock clk -max 1.8 [get_ports better]
+# better moves only after strobe leaves the block, so the least strobe delay at the fast corner bounds it.
 set_input_delay -clock clk -min 0.3 [get_ports better]
 
 # Start the asynchronous pins
@@ -41,8 +40,8 @@ set_input_delay -clock clk 0.0 [get_ports {band rst_n}]
 set_false_path -from [get_ports band] -to [get_pins {band_meta[0]*/D}]
 
 # band selects the stored code and done without a clock. Bound it like a clocked line (2 ns inside the block
-# after the 2 ns output delay), so code, done and ring_on settle together. Hold means nothing for a pin that has no clock.
-set_max_delay -ignore_clock_latency 4.0 -from [get_ports band] -to [get_ports {code[*] done ring_on}]
+# after the 2 ns output delay), so code, done, cal_fail and ring_on settle together. Hold means nothing for a pin that has no clock.
+set_max_delay -ignore_clock_latency 4.0 -from [get_ports band] -to [get_ports {code[*] done cal_fail ring_on}]
 set_false_path -hold -from [get_ports band]
 
 # Any phase of the rst_n release is safe, because in the first cycle after it every register loads its own reset

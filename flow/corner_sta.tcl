@@ -20,3 +20,7 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap fano
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout}
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# Report the clock-to-output delay of strobe
+puts "strobe clock to output"
+report_checks -to [get_ports strobe] -path_delay max -format full_clock_expanded -digits 4

@@ -76,6 +76,25 @@ def worst_slack(text, check, source):
     return float(found[-1])
 
 
+def strobe_delay(text, source):
+    """Clock-to-output delay of strobe: the arrival of its max path after the launching edge at the clock port."""
+    marker = re.search(r"(?m)^strobe clock to output\s*$", text)
+    if not marker:
+        raise FlowError(f"{source} has no clock-to-output report of strobe")
+    report = text[marker.end():]
+    path = re.match(r"\s*Startpoint: .*?^Endpoint: strobe \(output port clocked by clk\)\s*$.*?^Path Type: max\s*$"
+                    rf"(.*?)^\s*({NUMBER})\s+data arrival time\s*$", report, re.M | re.S)
+    if not path:
+        raise FlowError(f"{source} has no max path to strobe with a data arrival time")
+    edge = re.search(rf"(?m)^\s*{NUMBER}\s+({NUMBER})\s+clock clk \(rise edge\)\s*$", path[1])
+    if not edge:
+        raise FlowError(f"{source} gives no rising clock edge that launches strobe")
+    delay = float(path[2]) - float(edge[1])
+    if not math.isfinite(delay) or delay <= 0:
+        raise FlowError(f"{source} gives strobe a clock-to-output delay of {delay}, which is not a positive number")
+    return delay
+
+
 def unannotated_drivers(text, source):
     """Drivers that the SPEF left without parasitics, less the clock tree's open dummy loads."""
     match = re.search(r"(?ms)^Found (\d+) unannotated drivers\.\s*$(.*?)^Found \d+ partially unannotated drivers\.",
@@ -136,7 +155,7 @@ def main():
          "-rd", "threads=1", "-r", str(deck)], folder / "drc.log", environment, "KLayout DRC")
 
     # Time each corner with its own Liberty alone
-    setup, hold = {}, {}
+    setup, hold, strobe = {}, {}, {}
     for corner, liberty in CORNER_LIBERTY.items():
         corner_environment = dict(environment, FLOW_LIBERTY=str(platform / "lib" / liberty),
                                   FLOW_ODB=str(results / "6_final.odb"), FLOW_SPEF=str(results / "6_final.spef"),
@@ -150,7 +169,9 @@ def main():
             raise FlowError(f"{log}: no parasitics for {', '.join(missing)}")
         setup[corner] = worst_slack(text, "max", log)
         hold[corner] = worst_slack(text, "min", log)
-        print(f"flow: {corner} setup {setup[corner]:.4f} ns, hold {hold[corner]:.4f} ns", flush=True)
+        strobe[corner] = strobe_delay(text, log)
+        print(f"flow: {corner} setup {setup[corner]:.4f} ns, hold {hold[corner]:.4f} ns, "
+              f"strobe out {strobe[corner]:.4f} ns after the clock edge", flush=True)
 
     # Count violations
     # The router's DRC and antenna counts, and the KLayout deck's less the whole-chip density rules.
@@ -169,6 +190,7 @@ def main():
     print(f"violations = {route_drc + antennas + layout_drc}")
     print(f"setup_slack_ns = {setup_slack:.4f}")
     print(f"hold_slack_ns = {hold_slack:.4f}")
+    print(f"strobe_delay_ns = {strobe['slow']:.4f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.2f}")
 
 

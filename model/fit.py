@@ -232,10 +232,14 @@ def parameters_text(states, compression, detector, compare):
              ("detector.quiet_v", detector, "quiet_v"), ("detector.square_v_per_mw", detector, "square_v_per_mw"),
              ("detector.saturation_v", detector, "saturation_v"), ("detector.tau_ns", detector, "tau_ns"),
              ("compare.vref_v", compare, "vref_v"), ("compare.offset_v", compare, "offset_v"),
-             ("compare.unresolved_v", compare, "unresolved_v"), ("compare.decision_ns", compare, "decision_ns")]
+             ("compare.unresolved_v", compare, "unresolved_v"), ("compare.decision_ns", compare, "decision_ns"),
+             ("compare.check_step_v", compare, "check_step_v")]
     for target, source, key in named:
         if key not in source:
             raise FitError(f"no value for {target}")
         value = float(series([source[key]], target)[0])
+        # Refuse a step that does not lower x, since the check would then find a tone in every band
+        if key == "check_step_v" and value <= 0:
+            raise FitError(f"{target} is {value:.6g} V; the check must lower x by a positive step")
         lines.append(f"    {target} = {value:.6g};")
     return "\n".join(lines) + "\n"

@@ -90,11 +90,13 @@ endmodule
 // x follows det through the coupling capacitor from the level that reset left, hold tracks x while
 // sample is high, and each strobe decides whether x lies below hold (a larger signal). The inputs are
 // exchanged with swap, so offset_v adds to the first decision of a code and subtracts from the second.
+// check lowers x by check_step_v for the tone check.
 module lna_compare (
     input  logic reset_x,
     input  logic sample,
     input  logic swap,
     input  logic strobe,
+    input  logic check,
     input  real  det_v,
     output logic better
 );
@@ -103,6 +105,7 @@ module lna_compare (
     real offset_v;
     real unresolved_v;
     real decision_ns;
+    real check_step_v;
     real reset_det_v;
     real x_v;
     real hold_v;
@@ -110,6 +113,7 @@ module lna_compare (
 
     always @* begin
         if (reset_x) x_v = vref_v;
+        else if (check) x_v = vref_v + det_v - reset_det_v - check_step_v;
         else x_v = vref_v + det_v - reset_det_v;
     end
 
@@ -152,8 +156,10 @@ module lna_model (
     output logic       sample,
     output logic       swap,
     output logic       strobe,
+    output logic       check,
     output logic       better,
     output logic       done,
+    output logic       cal_fail,
     output real        gain_db,
     output real        pout_dbm,
     output real        det_v
@@ -182,6 +188,7 @@ module lna_model (
         .sample(sample),
         .swap(swap),
         .strobe(strobe),
+        .check(check),
         .det_v(det_v),
         .better(better)
     );
@@ -197,7 +204,9 @@ module lna_model (
         .sample(sample),
         .swap(swap),
         .strobe(strobe),
-        .done(done)
+        .check(check),
+        .done(done),
+        .cal_fail(cal_fail)
     );
 
     // Load the fitted parameters, written by the model bench or taken from a test case

@@ -19,8 +19,10 @@ module model_record_tb;
     logic sample;
     logic swap;
     logic strobe;
+    logic check;
     logic better;
     logic done;
+    logic cal_fail;
     real gain_db;
     real pout_dbm;
     real det_v;
@@ -42,10 +44,11 @@ module model_record_tb;
         // Calibrate the upper band as the model bench does
         #3 rst_n = 1'b1;
         cycles = 0;
-        while (!done && cycles < TIMEOUT_CYCLES) begin
+        while (!done && !cal_fail && cycles < TIMEOUT_CYCLES) begin
             @(posedge clk);
             cycles++;
         end
+        if (cal_fail) $fatal(1, "model_record_tb: the search found no tone after %0d cycles (cal_fail)", cycles);
         if (!done) $fatal(1, "model_record_tb: done did not rise within %0d cycles", TIMEOUT_CYCLES);
         #1;
         $display("model_record_tb: band 1 calibrated to code %0d, %.4f dB at %.4g GHz", code, gain_db, TONE_HZ / 1e9);

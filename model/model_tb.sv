@@ -22,8 +22,10 @@ module model_tb;
     logic sample;
     logic swap;
     logic strobe;
+    logic check;
     logic better;
     logic done;
+    logic cal_fail;
     real gain_db;
     real pout_dbm;
     real det_v;
@@ -44,10 +46,11 @@ module model_tb;
         $display("model_tb: calibrating band %0d at %.4g GHz and %.4g dBm", band, TONE_HZ / 1e9, TONE_DBM);
         #3 rst_n = 1'b1;
         cycles = 0;
-        while (!done && cycles < TIMEOUT_CYCLES) begin
+        while (!done && !cal_fail && cycles < TIMEOUT_CYCLES) begin
             @(posedge clk);
             cycles++;
         end
+        if (cal_fail) $fatal(1, "model_tb: the search found no tone after %0d cycles (cal_fail)", cycles);
         if (!done) $fatal(1, "model_tb: done did not rise within %0d cycles", TIMEOUT_CYCLES);
         #1;
         if ($isunknown(code)) $fatal(1, "model_tb: the calibrated code is unknown");

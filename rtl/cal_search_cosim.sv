@@ -4,7 +4,7 @@
 // d_cosim maps the first node of each XSPICE list to the vector's top bit
 module cal_search_cosim (
     input  logic [3:0] pins_in,
-    output logic [16:0] pins_out
+    output logic [18:0] pins_out
 );
 
     logic clk;
@@ -17,11 +17,13 @@ module cal_search_cosim (
     logic sample;
     logic swap;
     logic strobe;
+    logic check;
     logic done;
+    logic cal_fail;
 
     assign {clk, rst_n, band, better} = pins_in;
     // The drivers take each line in the inverse polarity, and the switch pairs in both
-    assign pins_out = {code, ring_on, reset_x, sample, swap, strobe, done,
+    assign pins_out = {code, ring_on, reset_x, sample, swap, strobe, check, done, cal_fail,
                        ~code, ~ring_on, ~reset_x, ~sample, ~swap, ~strobe};
 
     cal_search search (
@@ -35,7 +37,9 @@ module cal_search_cosim (
         .sample(sample),
         .swap(swap),
         .strobe(strobe),
-        .done(done)
+        .check(check),
+        .done(done),
+        .cal_fail(cal_fail)
     );
 
 endmodule

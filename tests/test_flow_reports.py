@@ -47,6 +47,18 @@ check("a missing annotation report fails", "no parasitic" in fails(run_flow.unan
 short = slow.replace(" clkload0/Y\n", "")
 check("a count that differs from the list fails", "lists 0" in fails(run_flow.unannotated_drivers, short, "x"))
 
+print("checking the clock-to-output delay of strobe")
+check("the arrival after the launching edge is read", run_flow.strobe_delay(slow, "slow") == 0.9404)
+launched = slow.replace("   0.0000    0.0000   clock clk (rise edge)", "   4.0000    4.0000   clock clk (rise edge)", 1)
+check("a later launching edge is taken off", abs(run_flow.strobe_delay(launched.replace(
+    "0.9404   data arrival time", "4.9404   data arrival time", 1), "slow") - 0.9404) < 1e-12)
+check("a log without the report fails", "no clock-to-output" in fails(run_flow.strobe_delay, fast, "fast"))
+check("a report cut before its arrival time fails", "no max path" in fails(run_flow.strobe_delay, garbled, "garbled"))
+other = slow.replace("Endpoint: strobe (output port", "Endpoint: swap (output port")
+check("a path to another port fails", "no max path" in fails(run_flow.strobe_delay, other, "slow"))
+unlaunched = slow.replace("clock clk (rise edge)", "clock clk (fall edge)", 1)
+check("a path without its launching edge fails", "no rising clock edge" in fails(run_flow.strobe_delay, unlaunched, "slow"))
+
 print("checking the violation counts")
 check("3 router violations read as 3", run_flow.route_drc_count(case("flow_route_drc.rpt"), "drc") == 3)
 check("an empty router report reads 0", run_flow.route_drc_count("", "drc") == 0)

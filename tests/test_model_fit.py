@@ -102,9 +102,14 @@ print("checking the parameter file")
 states = {(band, code): {"f0_hz": 28e9, "q": 3.0, "peak_db": 12.0} for band in (0, 1) for code in range(8)}
 compression = {"ip1db_dbm": -12.0, "smoothness": 1.0}
 detector = {"quiet_v": 0.69, "square_v_per_mw": 35.0, "saturation_v": 0.6, "tau_ns": 1.6}
-compare = {"vref_v": 1.1, "offset_v": 0.0, "unresolved_v": 0.0, "decision_ns": 1.5}
+compare = {"vref_v": 1.1, "offset_v": 0.0, "unresolved_v": 0.0, "decision_ns": 1.5, "check_step_v": 16e-3}
 text = fit.parameters_text(states, compression, detector, compare)
-check("every state and parameter is assigned", text.count(";") == 58 and "rf.peak_db[1][7] = 12;" in text)
+check("every state and parameter is assigned", text.count(";") == 59 and "rf.peak_db[1][7] = 12;" in text)
+check("the check step is written in volts", "    compare.check_step_v = 0.016;\n" in text)
+unstepped = {key: value for key, value in compare.items() if key != "check_step_v"}
+check("a missing check step fails", "check_step_v" in fails(fit.parameters_text, states, compression, detector, unstepped))
+raised = dict(compare, check_step_v=-16e-3)
+check("a check step that raises x fails", "positive step" in fails(fit.parameters_text, states, compression, detector, raised))
 del states[(1, 7)]
 check("a missing state fails", "band 1 code 7" in fails(fit.parameters_text, states, compression, detector, compare))
 states[(1, 7)] = {"f0_hz": 28e9, "q": 3.0, "peak_db": 12.0}
@@ -142,6 +147,10 @@ with tempfile.TemporaryDirectory() as folder:
     check("the model calibrates to code 5", found["model_code"] == 5)
     check("the model's gain is code 5's peak at -35 dBm", close(found["model_gain_db"], expected, 1e-4))
     check("the model's P1dB is its parameter", close(found["model_ip1db_dbm"], -15.0, 0.02))
+    flat = {key: {"f0_hz": 28e9, "q": 3.3, "peak_db": 13.0} for key in states}
+    (folder / "lna_parameters.svh").write_text(fit.parameters_text(flat, compression, detector, compare))
+    check("a bank that gives every code the same level stops on cal_fail",
+          "found no tone" in fails(model.run_model, folder, folder, root))
     (folder / "lna_parameters.svh").write_text("    rf.q[0][0] = ;\n")
     check("a garbled parameter file fails", "iverilog failed" in fails(model.run_model, folder, folder, root))
 

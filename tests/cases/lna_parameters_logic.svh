@@ -19,3 +19,4 @@
     compare.offset_v = 0.0;
     compare.unresolved_v = 0.1e-3;
     compare.decision_ns = 0.3;
+    compare.check_step_v = 16e-3;
