@@ -48,9 +48,9 @@ extract: layout
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET) --at power_up=0 --at clock=$(CLOCK)
 
-# Calibrate with mismatch, five fixed seeds at the typical corner
+# Calibrate with mismatch, five fixed seeds at one corner (make calibrate-mismatch CORNER=ss_hot)
 calibrate-mismatch: all
-	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --at power_up=0 --samples 5
+	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at band=$(BAND) --at lret=$(LRET) --at power_up=0 --samples 5
 
 # Fit the model at one corner and compare it with the transistors' calibration (make model CORNER=ss_hot)
 model: all

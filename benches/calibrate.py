@@ -11,7 +11,7 @@ from pathlib import Path
 
 CODES = range(8)
 # Conditions that a row may set, ahead of the header, whose .param then wins
-DEFAULTS = {"power_up": 0, "clock": "249.7meg", "period_points": 20, "record": 0}
+DEFAULTS = {"power_up": 0, "clock": "249.7meg", "period_points": 16, "record": 0}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SIMULATION_ERRORS = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|undefined parameter|"
@@ -134,7 +134,7 @@ def main():
     codes = simulate("codes", compose(root / "benches/calibrate_codes.sp", folder, folder / "top.spice"), folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    printed = ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db", "supply_ma"]
+    printed = ["tone_ghz", "source_ghz", "lret_ph", "clock_mhz", "cal_cycles", "cal_code", "cal_gain_db", "supply_ma", "cal_fail"]
     run = figures(search, printed + ["tran_points"], "the search deck")
     names = [f"gain_code{code}_db" for code in CODES]
     gain_figures = figures(codes, names + ["codes_lret_ph"], "the codes deck")

@@ -8,6 +8,9 @@ rvdd vdd_source vdd 0.1
 vvdd_lo vdd_lo_source 0 dc {vdd_lo}
 rvdd_lo vdd_lo_source vdd_lo 0.1
 
+* start the operating point from the rails, as the search deck does
+.nodeset v(vdd)={vdd} v(vdd_lo)={vdd_lo}
+
 * logic levels after done: band's ring state, strobe and switches stopped
 * The drivers take the code, ring and strobe lines inverted. The compare path is held in reset, so
 * that the nodes of its stored offset have a DC path at the operating point. With reset low they

@@ -8,7 +8,7 @@ Coarse-band LNA calibration search
 .param ftone = {band > 0.5 ? 28g : 25.5g}
 
 * The trapezoidal rule at a fixed step h answers a tone f as the circuit would at (2/h) tan(pi f h),
-* 0.8% high at a 20th of the period, which on the flank of the tank reads up to 0.2 dB off the sp gain.
+* 1.3% high at a 16th of the period, which on the flank of the tank reads tenths of a dB off the sp gain.
 * With the step fixed, the source is pre-warped so that the circuit responds as at ftone. From zero
 * supplies truncation error sets the step, so the tone is left as it is there.
 .param fsource = {power_up > 0.5 ? ftone : ftone * period_points / 3.14159265358979 * atan(3.14159265358979 / period_points)}
@@ -22,6 +22,11 @@ vvdd vdd_source 0 pwl(0 {power_up > 0.5 ? 0 : vdd} 50n {vdd})
 rvdd vdd_source vdd 0.1
 vvdd_lo vdd_lo_source 0 pwl(0 {power_up > 0.5 ? 0 : vdd_lo} 50n {vdd_lo})
 rvdd_lo vdd_lo_source vdd_lo 0.1
+
+* start the operating point from the rails
+* From all nodes at zero, the HBTs' self-heating gave NaN at the first iteration for one mismatch
+* sample of the offset bench, and gmin and source stepping then failed.
+.nodeset v(vdd)={power_up > 0.5 ? 0 : vdd} v(vdd_lo)={power_up > 0.5 ? 0 : vdd_lo}
 
 * clock, reset and band pins
 vclk clk_source 0 pulse(0 {vdd_lo} {clock_period / 2} 100p 100p {clock_period / 2 - 100p} {clock_period})
@@ -72,16 +77,17 @@ vprobe_points probe_points 0 dc {period_points}
 vprobe_record probe_record 0 dc {record}
 
 .control
-save v(rst_n) v(done) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
+save v(rst_n) v(done) v(cal_fail) v(code0) v(code1) v(code2) i(vvdd) i(vvdd_lo) v(out_i) v(out_q)
 
 * keep the compare path's nodes for a record of the run
 if @vprobe_record[dc] > 0.5
   save v(xlna.xanalog.det) v(xlna.xanalog.x) v(xlna.xanalog.hold) v(xlna.xanalog.strobe)
 end
 
-* run to 2.2 ns after the 48th cycle from rst_n, with a step of a 20th of the carrier period
-* Against a 25th at tt, a 20th gave the same code and cycles in both bands, with the gain at rf_out
-* 0.005 dB (lower band) and 0.023 dB (upper band) higher and a fifth fewer points.
+* run to 2.2 ns after done, with a step of a 16th of the carrier period
+* With the source pre-warped, a 16th against a 20th at tt (upper band, 30 pH) gave the same code and
+* cycles, 0.007 dB less gain at rf_out and a fifth fewer points. Without pre-warping, a 20th against
+* a 25th had moved the gain by up to 0.023 dB.
 * From zero supplies, truncation error alone sets the step, with trtol back at 1, so the 325 ns before
 * the tone take few points. With the tone on it gives steps near a 25th of the carrier period.
 * The deck runs no operating point of its own, since the search's co-simulation cannot restart.
@@ -92,12 +98,27 @@ let clock_hz = @vprobe_clock[dc]
 let t_release = @vprobe_release[dc]
 let lret_ph = @l.xlna.xanalog.xcore.xret.lcoil[inductance] * 1e12
 let step_limit = 1 / (@vprobe_points[dc] * tone)
-let t_end = t_release + 48 / clock_hz + 2.2n
+let t_limit = t_release + 100 / clock_hz + 2.2n
+let half = rail_lo / 2
 if @vprobe_power_up[dc] > 0.5
   let step_limit = 1n
   set xtrtol=1
 end
-tran 10p $&t_end 0 $&step_limit
+
+* stop when done rises, then run on for 2.2 ns
+* A search takes 52 cycles when code 7 falls short of the best and 57 when code 0 is checked too, so
+* the run stops on done instead of a fixed count. A search that never ends runs to 100 cycles, and
+* its measures below then fail the run.
+stop when v(done) > $&half
+tran 10p $&t_limit 0 $&step_limit
+let t_stopped = time[length(time) - 1]
+if t_stopped < t_limit - 1p
+  delete all
+  let t_end = t_stopped + 2.2n
+  stop when time > $&t_end
+  resume
+end
+delete all
 
 let tone_ghz = tone / 1e9
 let source_ghz = @vprobe_fsource[dc] / 1e9
@@ -108,7 +129,6 @@ echo "lret_ph = $&lret_ph"
 echo "clock_mhz = $&clock_mhz"
 
 * cycles from rst_n to done
-let half = rail_lo / 2
 meas tran t_rise when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1 td=$&t_rise
 let cal_cycles = (t_done - t_rise) * clock_hz
@@ -134,6 +154,9 @@ meas tran i_core avg i(vvdd) from=$&t_read to=$&t_stop
 meas tran i_low avg i(vvdd_lo) from=$&t_read to=$&t_stop
 let supply_ma = -1000 * (i_core + i_low)
 echo "supply_ma = $&supply_ma"
+meas tran fail_level find v(cal_fail) at=$&t_read
+let cal_fail = fail_level gt half
+echo "cal_fail = $&cal_fail"
 
 let points = length(time)
 echo "tran_points = $&points"

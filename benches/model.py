@@ -151,15 +151,16 @@ def main():
     # so the ramps span 4 mV, and the droop is not measured. That halves the deck's time. A threshold
     # outside the ramp fails the bench as a clipped ramp.
     offset = run_deck("offset", root / "benches/offset.sp", folder, top, root,
-                      {"band": BAND, "span_mv": 4, "droop_ns": 10})
+                      {"band": BAND, "span_mv": 4, "step_mv": 1, "droop_ns": 10})
     compare_figures = figures(offset, ["offset_mv", "offset_swapped_mv", "vref_v", "resolve_ns",
-                                       "polarity_errors", "clipped_ramps"], "the offset deck")
+                                       "polarity_errors", "clipped_ramps", "check_step_mv"], "the offset deck")
     if compare_figures["polarity_errors"] != 0 or compare_figures["clipped_ramps"] != 0:
         raise BenchError(f"the offset deck gave {compare_figures['polarity_errors']:.0f} polarity errors and "
                          f"{compare_figures['clipped_ramps']:.0f} clipped ramps")
     compare = {"vref_v": compare_figures["vref_v"],
                "offset_v": compare_offset_v(compare_figures["offset_mv"], compare_figures["offset_swapped_mv"]),
-               "unresolved_v": 0.0, "decision_ns": compare_figures["resolve_ns"]}
+               "unresolved_v": 0.0, "decision_ns": compare_figures["resolve_ns"],
+               "check_step_v": compare_figures["check_step_mv"] / 1e3}
 
     # Calibrate the transistors for the reference
     search = run_deck("search", root / "benches/calibrate_search.sp", folder, top, root, CONDITIONS)

@@ -12,8 +12,9 @@ Coarse-band LNA band changes from the operating point
 * band 1 searches again from code 0, and band 0 returns with both tones off.
 .param t_release = 3n
 .param t_change0 = {t_release + 14 * clock_period}
-.param t_change1 = {t_change0 + 52 * clock_period}
-.param t_return = {t_change1 + 52 * clock_period}
+* A search takes at most 57 cycles from its start, so each band gets 62.
+.param t_change1 = {t_change0 + 62 * clock_period}
+.param t_return = {t_change1 + 62 * clock_period}
 .param t_end = {t_return + 8 * clock_period}
 
 * supplies, up at the operating point
@@ -69,21 +70,22 @@ vprobe_end probe_end 0 dc {t_end}
 .control
 save v(done) v(code0) v(code1) v(code2) v(xlna.xanalog.strobe) v(xlna.xanalog.sample)
 
-* step of a 20th of the higher tone's period, as in the calibrate bench
+* step of a 16th of the higher tone's period, as in the calibrate bench
 let rail_lo = @vprobe_vdd_lo[dc]
 let period = @vprobe_period[dc]
 let t_change0 = @vprobe_change0[dc]
 let t_change1 = @vprobe_change1[dc]
 let t_return = @vprobe_return[dc]
 let t_end = @vprobe_end[dc]
-let step_limit = 1 / (20 * @vprobe_tone1[dc])
+let step_limit = 1 / (16 * @vprobe_tone1[dc])
 tran 10p $&t_end 0 $&step_limit
 let half = rail_lo / 2
 
 * no band flagged after the aborted band 1 search
 let t_read = t_change0 + 4 * period
 meas tran done_aborted find v(done) at=$&t_read
-let t_read = t_change1 + 1n
+* done follows the band pin through the search's 0.95 ns output delay and the bridges
+let t_read = t_change1 + 2n
 meas tran done_reselected find v(done) at=$&t_read
 
 * band 0's code after its search

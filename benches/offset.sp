@@ -1,9 +1,9 @@
 Compare path offset, polarity, resolve time and hold droop
 
 .param per=4.0048n
-.param tlog=0.25n
-.param span_mv=6
-.param step_mv=1
+.param tlog=0.95n
+.param span_mv=7.5
+.param step_mv=1.5
 .param droop_ns=60
 .param band=1
 .options method=gear reltol=1e-4
@@ -13,8 +13,10 @@ Compare path offset, polarity, resolve time and hold droop
 * sample at tt, and gmin and source stepping then failed.
 .nodeset v(vdd)={vdd} v(vdd_lo)={vdd_lo} v(det_lo)={vdd_lo}
 
-* 1 mV steps keep a run near 20 CPU seconds for the 120 runs of the offset row. Their quantisation
-* adds about 0.3 mV in quadrature to the sigma, which only raises it.
+* 1.5 mV steps over plus and minus 7.5 mV hold the 60 sampled runs at tt and ss_hot to 11 slots a
+* ramp. The quantisation adds about 0.4 mV in quadrature to the sigma, which only raises it. Capture at
+* the falling edge reads decisions near the threshold as not better, which moves both thresholds
+* about 1 mV away from zero, so 1 mV steps over plus and minus 6 mV clipped one of 30 samples at tt.
 
 * search timing
 * reset_x is high from the start, as while a band waits for its search, and falls with the
@@ -170,6 +172,7 @@ let offsets = 0*vector(4)
 let spans = 0*vector(4)
 let resolve = 0*vector(8)
 let clipped = 0
+let clips = 0*vector(4)
 let ramp = 0
 while ramp lt 2
   let t_ref = t_reference[ramp]
@@ -198,6 +201,7 @@ while ramp lt 2
           if k eq 0
             echo "offset: better in the first slot of ramp $&ramp order $&order, offset clipped"
             let clipped = clipped + 1
+            let clips[row] = 1
             let sides = 1
             let t_next = t_mid + code_cycles*per
             meas tran det_next find v(det) at=$&t_next
@@ -221,6 +225,7 @@ while ramp lt 2
     if found eq 0
       echo "offset: no better slot in ramp $&ramp order $&order, offset clipped"
       let clipped = clipped + 1
+      let clips[row] = 1
       let t_before = t_last - code_cycles*per
       meas tran det_before find v(det) at=$&t_before
       let offsets[row] = (1.5*det_last - 0.5*det_before - det_ref)*1e3
@@ -235,8 +240,10 @@ let offset_mv = offsets[2]
 let offset_swapped_mv = offsets[3]
 * A code is taken only when det is below both thresholds of the second ramp.
 let take_mv = offsets[2]
+let take_clipped = clips[2]
 if offsets[3] lt take_mv
   let take_mv = offsets[3]
+  let take_clipped = clips[3]
 end
 let resolve_ns = vecmax(resolve)
 let ramp_span_mv = vecmin(spans)
@@ -245,7 +252,12 @@ echo "offset_reset_mv = $&offset_reset_mv"
 echo "offset_reset_swapped_mv = $&offset_reset_swapped_mv"
 echo "offset_mv = $&offset_mv"
 echo "offset_swapped_mv = $&offset_swapped_mv"
-echo "take_mv = $&take_mv"
+* A clipped threshold is only a bound, so take_mv is then left unprinted as a number, which fails the run
+if take_clipped gt 0
+  echo "take_mv = clipped"
+else
+  echo "take_mv = $&take_mv"
+end
 echo "resolve_ns = $&resolve_ns"
 echo "ramp_span_mv = $&ramp_span_mv"
 echo "clipped_ramps = $&clipped_ramps"

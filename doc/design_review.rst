@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the IP was reviewed before design work by reviewers who read only the specification and the plan. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Cases C1 to C4 came from a second reading of the plan against the specification. Findings R12 to R25 came from a review of the first whole-circuit run over corners and of its netlists.
+The plan of the IP was reviewed before design work by reviewers who read only the specification and the plan. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Cases C1 to C4 came from a second reading of the plan against the specification. Findings R12 to R25 came from a review of the first whole-circuit run over corners and of its netlists. Findings R26 to R38 came from a review of the signed-off two-band design and of the plan for the 37 to 40 GHz band.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,68 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - minor
      - The stress bench prints the onset peak and the settled peak, and lv_stress takes the larger.
      - stress bench
+   * - R26
+     - sg13_lv PMOS mirrors in the bias and the detector, and the detector's NMOS cascode, reached 1.23 to 1.29 V (and 2.17 V of drain) from the 2.5 V rail at ff, 85 C and 2.625 V.
+     - serious
+     - Every MOS with a terminal on the 2.5 V rail is sg13_hv. Pairs that span the vdd_lo supply itself (up to 1.26 V at ff_cold, inside the kit's 1.6 V limit) are printed apart from the rest.
+     - lv_dc row (startup bench, every sg13_lv device of the IP in both states of every gate and logic line, 2.625 V, every corner)
+   * - R27
+     - better reached the best-code flops without a register, and the co-simulation gave the comparator about three times the time that the routed block leaves.
+     - serious
+     - better is captured by a falling-edge flop in the middle of each strobe, and the search acts on it at the next rising edge. The co-simulation delays the search's outputs by 0.95 ns, at or above the routed strobe delay of the slow corner.
+     - strobe_delay row (flow bench); logic bench case with better changing at the capture edge; offset bench timing; every calibrate run
+   * - R28
+     - strobe, swap and sample were decoded from the slot counter, so a counter transition could fire a runt strobe.
+     - serious
+     - strobe, swap, sample, check and reset_x each come from their own flop, decoded from the next state.
+     - flow rows (violations, setup and hold slack); logic smoke test of the line timing
+   * - R29
+     - A search without the tone stored a code and raised done.
+     - serious
+     - A tone check after code 7 (R36). A band without a tone fails with cal_fail high, done low and code 0, and is not searched again until rst_n. The datasheet states what the user sees.
+     - no_tone row (transistors, tt); logic bench no-tone cases with offsets of 0 and plus and minus 8 mV
+   * - R30
+     - The detector slope had 6.5% of margin at ss_hot and was never judged with mismatch.
+     - moderate
+     - The detector is resized for 25 mV/dB or more at every corner, and its slope over 30 mismatch samples at ss_hot is recorded.
+     - slope_margin row (detector bench); make detector-mismatch, recorded in the design notes
+   * - R31
+     - The search's take threshold was never simulated at its worst corner with mismatch.
+     - moderate
+     - A row on the take threshold at tt and ss_hot, and the mismatch calibration recorded at ss_hot.
+     - take_threshold row (offset bench, 30 samples at tt and ss_hot); make calibrate-mismatch CORNER=ss_hot, recorded
+   * - R32
+     - The nets between blocks carried no wire load and the coils no capacitance, which moved the tank by 1.5 to 2.5 codes.
+     - moderate
+     - Estimated loads on col and its taps, rf_out, the base and emitter feeds, det, x and hold, a shunt capacitance on every coil, and the tank recentred at 175 pH with them in place.
+     - best_code row on every calibrate run; sparams bench at lret 0, 30 and 60 pH
+   * - R33
+     - The switch stress was read only at -20 dBm.
+     - moderate
+     - The stress bench raises the worst state's tone until it reaches 1.2 V, each band at its own tone, and the datasheet gives that power as the absolute maximum input.
+     - stress bench (limit_input_dbm)
+   * - R34
+     - A shared cascode base would put the unselected core device of the third band near 1.9 V.
+     - serious
+     - Each path gets its own cascode base, lowered on the unselected path with a keep-alive current.
+     - concerns the 37 to 40 GHz band, built next
+   * - R35
+     - The planned third-band tank resonates at the tone with every branch off.
+     - serious
+     - The third band's spread is measured first and its bank sized for codes 1 to 6.
+     - concerns the 37 to 40 GHz band, built next
+   * - R36
+     - "No code taken" is no test for the tone, since a peak near code 0 takes no code.
+     - serious
+     - The best level is compared with code 7 and, when needed, code 0, with x lowered by a switched MIM (about 16 mV). The tone is present when an end falls short of the best by more than that, and code 0 is then stored when no code beat it.
+     - logic bench (peak at code 0 and at code 7, no tone); offset bench check_step_mv; take_threshold row; every calibrate run
+   * - R37
+     - A registered decision would cost a seventh cycle a code, and registered switch lines would break the band return.
+     - moderate
+     - The falling-edge capture keeps six cycles a code. code, ring_on, done and cal_fail stay a select of the stored state by the band pin.
+     - cal_cycles row; band_return row; logic bench return with the clock stopped
+   * - R38
+     - The CPU and wall-time budgets did not close with the third band.
+     - moderate
+     - Every run prints its CPU seconds and points, the calibrate and modes runs step at a 16th of the carrier period, and a calibrate run stops 2.2 ns after done. The third band's budget is rebased on the whole run recorded in the design notes.
+     - cpu_s of every run; the whole run in the design notes

@@ -37,9 +37,10 @@ abridge_in [clk rst_n band better] [clk_d rst_n_d band_d better_d] logic_in
 asearch [clk_d rst_n_d band_d better_d]
 + [code2_d code1_d code0_d ring_d reset_d sample_d swap_d strobe_d check_d done_d cal_fail_d
 + code2_b_d code1_b_d code0_b_d ring_b_d reset_b_d sample_b_d swap_b_d strobe_b_d] search
-* The delay is the routed block's clock-to-output of strobe at the slow corner, which the flow bench
-* prints and a row holds within this figure, so the comparator gets no more time here than on silicon.
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"] delay=150p
+* The delay is at least the routed block's clock-to-output of strobe at the slow corner (0.92 ns),
+* which the flow bench prints and a row holds within this figure, so the comparator gets no more time
+* here than on silicon.
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"] delay=0.95n
 abridge_out [code2_d code1_d code0_d reset_d sample_d swap_d check_d done_d cal_fail_d
 + code2_b_d code1_b_d code0_b_d ring_b_d reset_b_d sample_b_d swap_b_d strobe_b_d]
 + [code2 code1 code0 reset_logic sample_logic swap_logic check_logic done cal_fail

@@ -1,6 +1,6 @@
 # coarse-band-lna
 
-coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the 24.25 to 29.5 GHz receive path of a 5G phased-array chip on IHP SG13G2, delivered as transistor-level IP. An npn13G2 cascode with inductive degeneration drives a 50 ohm load through a lumped output match. Its load coil is coupled to a ground-shield ring that an sg13_lv switch behind a series MIM opens (lower band, 24.25 to 27.5 GHz) or shorts (upper band, 26.5 to 29.5 GHz), and a 3-bit bank of seven unit branches (a cap_cmim over two stacked, biased switches) trims the resonance. At start-up an on-chip loop retunes the bank: an emitter-degenerated HBT rectifier on the collector, a sample-and-compare stage with an auto-zeroed preamplifier and a StrongARM comparator find the code of peak level at the band tone, and a SystemVerilog search keeps one code per band.
+coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the 24.25 to 29.5 GHz receive path of a 5G phased-array chip on IHP SG13G2, delivered as transistor-level IP. An npn13G2 cascode with inductive degeneration drives a 50 ohm load through a lumped output match. Its load coil is coupled to a ground-shield ring that an sg13_lv switch behind a series MIM opens (lower band, 24.25 to 27.5 GHz) or shorts (upper band, 26.5 to 29.5 GHz), and a 3-bit bank of seven unit branches (a cap_cmim over two stacked, biased switches) trims the resonance. At start-up an on-chip loop retunes the bank: an emitter-degenerated HBT rectifier on the collector, a sample-and-compare stage with an auto-zeroed preamplifier and a StrongARM comparator find the code of peak level at the band tone, and a SystemVerilog search keeps one code per band. After the sweep the search checks that the tone was there, by comparing the best level with each end of the bank less a step of about 16 mV that a switched MIM puts on x, and marks a band without a tone as failed instead of storing a code.
 
 ## Block diagram
 
@@ -14,8 +14,9 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
    │   Le ── gnd
    ├── output match ── rf_out
    └── MIM ── rectifier ── mirrors ── det ── MIM ── x ──┬── exchange ── preamplifier ── stored offset ── StrongARM ── better
+                                         check ── MIM ──┤
                                                           └── hold switch ── hold ──┘
-  clk, rst_n, band ──> cal_search ──> code[2:0], ring_on, reset_x, sample, swap, strobe, done
+  clk, rst_n, band ──> cal_search ──> code[2:0], ring_on, reset_x, sample, swap, strobe, check, done, cal_fail
 ```
 
 | Block | File |
@@ -106,5 +107,6 @@ The real-number model (model/lna_model.sv) wraps the search logic with an RF pat
 | clk | vdd_lo | calibration clock, 100 to 250 MHz |
 | rst_n | vdd_lo | low clears both stored codes, rising edge starts a search |
 | done, code[2:0] | vdd_lo | the applied band is calibrated, applied code |
+| cal_fail | vdd_lo | the last search of the applied band found no tone; the band shows code 0 and is not searched again until rst_n |
 
-rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 203 ns at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone.
+rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 203 ns at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone. A search without its tone ends with cal_fail high, done low and code 0, and every compare-path line then stays still.

@@ -18,8 +18,9 @@ The IP is delivered as transistor-level SPICE (ip/), the search as SystemVerilog
    │   Le ── gnd
    ├── output match ── rf_out
    └── MIM ── rectifier ── mirrors ── det ── MIM ── x ──┬── exchange ── preamplifier ── StrongARM ── better
+                                         check ── MIM ──┤
                                                           └── hold switch ── hold ──┘
-  clk, rst_n, band ──> cal_search ──> code[2:0], ring_on, reset_x, sample, swap, strobe, done
+  clk, rst_n, band ──> cal_search ──> code[2:0], ring_on, reset_x, sample, swap, strobe, check, done, cal_fail
 ```
 
 ## Ports
@@ -36,14 +37,17 @@ The IP is delivered as transistor-level SPICE (ip/), the search as SystemVerilog
 | rst_n | input | vdd_lo | low clears both stored codes; the rising edge starts the search of the selected band |
 | code[2:0] | output | vdd_lo | the bank code applied now |
 | done | output | vdd_lo | high when the selected band is calibrated and its code is applied |
+| cal_fail | output | vdd_lo | high when the last search of the selected band found no tone; the band then shows code 0 |
 
 ## Operating sequence
 
 1. Ramp vdd and vdd_lo with rst_n low. The bias starts by itself from zero at every corner.
 2. Apply the band tone to rf_in from 50 ohm: -35 dBm at 25.5 GHz for the lower band or at 28 GHz for the upper band.
 3. Hold rst_n low for at least 300 ns after both rails reach 90% of their final value and the tone is present. The core current settles within 250 ns at every corner, and a search started earlier would see a gain that still rises.
-4. Release rst_n with the clock running. The search takes about 48 clock cycles (192 ns at 250 MHz), steps codes 1 to 7 against a held reference, and applies the best code. done then rises.
+4. Release rst_n with the clock running. The search steps codes 1 to 7 against a held reference, checks that the tone was present, and applies the best code. done then rises, 52 clock cycles after rst_n (208 ns at 250 MHz), or 57 when the check also reads code 0.
 5. Remove the tone. The code stays applied, and the compare path is idle.
+
+If the tone is missing, every code reads alike and the search cannot calibrate. It then ends with cal_fail high, done low and code 0 applied, stores nothing for that band, and leaves the compare path still. The band is not searched again until you assert rst_n, so apply the tone and release rst_n again.
 
 To calibrate the other band, change band and apply that band's tone. A change to a band that is already calibrated applies its stored code at once, with done high and no clock edge needed. A change to an uncalibrated band starts its search, which needs its tone. A band change in the middle of a search drops that search and stores nothing, so the band that was left searches again when it is next selected.
 
