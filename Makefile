@@ -52,6 +52,10 @@ calibrate: all
 calibrate-mismatch: all
 	signoff sim $(CONFIG) calibrate --corner tt --at band=1 --at lret=30p --at power_up=0 --samples 5
 
+# Run the detector bench with mismatch, 30 fixed seeds at ss_hot
+detector-mismatch: all
+	signoff sim $(CONFIG) detector --corner ss_hot --samples 30
+
 # Fit the model at one corner and compare it with the transistors' calibration (make model CORNER=ss_hot)
 model: all
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -1,5 +1,8 @@
-Bias start-up and HBT collector-emitter voltages
+Bias start-up, HBT collector-emitter voltages and low-voltage device stress
 .include $ROOT/ip/rf_core.spice
+.include $ROOT/ip/sample_hold.spice
+.include $ROOT/ip/comparator.spice
+.include $ROOT/ip/drivers.spice
 .options method=gear reltol=1e-4
 
 * ramped supplies, 200 ns from 0 V
@@ -8,14 +11,33 @@ rramp ramp_src vdd 0.1
 vramp_lo ramp_lo_src 0 pwl(0 0 200n {vdd_lo})
 rramp_lo ramp_lo_src vdd_lo 0.1
 
-* core from ramped supplies, ports terminated and gates low
-xcore rf_in rf_out vdd vdd_lo ring_gate code0 code1 code2 det 0 rf_core
+* core from ramped supplies, ports terminated, switch gates from the drivers
+xcore rf_in rf_out vdd vdd_lo ring_gate gate0 gate1 gate2 det 0 rf_core
 rin rf_in 0 50
 rout rf_out 0 50
-rring ring_gate 0 500
-rcode0 code0 0 500
-rcode1 code1 0 500
-rcode2 code2 0 500
+
+* compare path and drivers, connected as at the top level
+xhold vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b sample_hold
+xcompare vdd_lo inp inn strobe swap better 0 comparator
+xdrive vdd_lo 0 code0_logic_b code1_logic_b code2_logic_b ring_logic_b strobe_logic_b reset_logic
++ reset_logic_b sample_logic sample_logic_b swap_logic swap_logic_b gate0 gate1 gate2 ring_gate strobe
++ reset_x reset_x_b sample sample_b swap swap_b drivers
+cbetter better 0 3f
+
+* logic lines as the search holds them in reset
+* Each line is vdd_lo times its gain, so it follows the ramp. The control section flips every gain
+* for the other state: code 7, ring shorted, strobe high, reset low, sample and swap high.
+elogic_code0 code0_logic_b 0 vdd_lo 0 1
+elogic_code1 code1_logic_b 0 vdd_lo 0 1
+elogic_code2 code2_logic_b 0 vdd_lo 0 1
+elogic_ring ring_logic_b 0 vdd_lo 0 1
+elogic_strobe strobe_logic_b 0 vdd_lo 0 1
+elogic_reset reset_logic 0 vdd_lo 0 1
+elogic_reset_b reset_logic_b 0 vdd_lo 0 0
+elogic_sample sample_logic 0 vdd_lo 0 0
+elogic_sample_b sample_logic_b 0 vdd_lo 0 1
+elogic_swap swap_logic 0 vdd_lo 0 0
+elogic_swap_b swap_logic_b 0 vdd_lo 0 1
 
 * steady supplies for the released copy
 vheld held_src 0 {vdd}
@@ -35,6 +57,23 @@ rcode2_held code2_held 0 500
 .ic v(xheld.xbias.pg)={vdd} v(xheld.xbias.na)=0 v(xheld.xbias.vb)=0 v(xheld.xbias.nref)=0
 
 .control
+* list every sg13_lv device of the circuit with its drain, gate, source and bulk
+* The expanded listing names each kit device as n.<instance path>.nsg13_lv_nmos (or _pmos), so a device
+* added to any block enters without a change here. The released copy repeats the core and is left out.
+* The listing warns for every model line that it cuts short. The device lines read here stay whole.
+listing e > lv_listing.txt
+shell sh -c "grep -E ' : n[.][^ ]+[.]nsg13_lv_[np]mos ' lv_listing.txt | grep -v ' : n[.]xheld[.]' | sed -E 's/^ *[0-9]+ : n[.]([^ ]+)[.]nsg13_lv_[np]mos ([^ ]+) ([^ ]+) ([^ ]+) ([^ ]+) .*/\\1 \\2 \\3 \\4 \\5/' | nl -v 0 -w 1 -s ' ' > lv_devices.txt"
+
+* write a script that saves their nodes
+shell sh -c "echo '*ng_script' > lv_save.cir"
+shell sh -c "cut -d ' ' -f 3-6 lv_devices.txt | tr ' ' '\\n' | sort -u | grep -vx 0 | sed -E 's/(.*)/save v(\\1)/' >> lv_save.cir"
+
+* write a script that loads their terminal voltages at point lv_idx
+shell sh -c "echo '*ng_script' > lv_terms.cir"
+shell sh -c "grep -c . lv_devices.txt | sed -E 's/(.*)/let lv_count = \\1\\nlet lv_d = vector(\\1)\\nlet lv_g = vector(\\1)\\nlet lv_s = vector(\\1)\\nlet lv_b = vector(\\1)/' >> lv_terms.cir"
+shell sh -c "sed -E 's/^([0-9]+) [^ ]+ ([^ ]+) ([^ ]+) ([^ ]+) ([^ ]+)/let lv_d[\\1] = v(\\2)[lv_idx]\\nlet lv_g[\\1] = v(\\3)[lv_idx]\\nlet lv_s[\\1] = v(\\4)[lv_idx]\\nlet lv_b[\\1] = v(\\5)[lv_idx]/' lv_devices.txt | sed -E 's/v[(]0[)][[]lv_idx[]]/0/' >> lv_terms.cir"
+shell sh -c "cut -d ' ' -f 2 lv_devices.txt | paste -sd ' ' | sed -E 's/(.*)/set lv_names = ( \\1 )/' >> lv_terms.cir"
+
 * Q1 current is read as the load coil's branch current, because the coil carries exactly the cascode's collector current
 save v(vdd) v(vdd_lo) l.xcore.xload.lload#branch l.xheld.xload.lload#branch v(xcore.col)
 + v(xcore.xbias.pg) v(xcore.xbias.na) v(xcore.xbias.nac) v(xcore.xbias.vb) v(xcore.xbias.nbc)
@@ -42,6 +81,8 @@ save v(vdd) v(vdd_lo) l.xcore.xload.lload#branch l.xheld.xload.lload#branch v(xc
 + v(xcore.xbias.nre) v(xcore.xbias.nref) v(xcore.xbias.nh2) v(xcore.core_base) v(xcore.cas_base)
 + v(xcore.xbias.nsq) v(xcore.det_bias) v(xcore.xbias.ndr)
 + v(xcore.xamp.mid) v(xcore.emit) v(xcore.xdet.nc) v(xcore.xdet.ne) v(xcore.xdet.nm) v(xcore.xdet.nsink)
++ v(xcore.xdet.nr) v(xcore.xdet.ner)
+source lv_save.cir
 tran 0.5n 3u 0 1n
 
 * find when both supplies reach 90 %
@@ -52,7 +93,7 @@ let vlo_90 = 0.9*vlo_end
 meas tran t_vdd when v(vdd)=$&vdd_90 rise=1
 meas tran t_vlo when v(vdd_lo)=$&vlo_90 rise=1
 let t_up = t_vdd
-if t_vlo > t_vdd
+if t_vlo gt t_vdd
   let t_up = t_vlo
 end
 
@@ -62,14 +103,14 @@ let last = length(icore) - 1
 let final_ramp = icore[last]
 let tol = 0.05*abs(final_ramp)
 let n = last
-while n > 0
-  if abs(icore[n] - final_ramp) > tol
+while n gt 0
+  if abs(icore[n] - final_ramp) gt tol
     break
   end
   let n = n - 1
 end
 let settle_ramp = time[n] - t_up
-if settle_ramp < 0
+if settle_ramp lt 0
   let settle_ramp = 0
 end
 
@@ -78,8 +119,8 @@ let iheld = l.xheld.xload.lload#branch
 let final_held = iheld[last]
 let tol = 0.05*abs(final_held)
 let n = last
-while n > 0
-  if abs(iheld[n] - final_held) > tol
+while n gt 0
+  if abs(iheld[n] - final_held) gt tol
     break
   end
   let n = n - 1
@@ -92,10 +133,10 @@ let final_ma = final_ramp*1e3
 let held_ma = final_held*1e3
 echo "core_ma = $&final_ma"
 echo "core_held_ma = $&held_ma"
-if final_ramp > 1e-3
-  if final_held > 1e-3
+if final_ramp gt 1e-3
+  if final_held gt 1e-3
     let start_ns = settle_ramp*1e9
-    if settle_held > settle_ramp
+    if settle_held gt settle_ramp
       let start_ns = settle_held*1e9
     end
     let ramp_ns = settle_ramp*1e9
@@ -107,7 +148,7 @@ if final_ramp > 1e-3
 end
 
 * largest settled Vce of every HBT: bias, cascode pair, detector
-let vce = vector(17)
+let vce = vector(18)
 let vce[0] = v(xcore.xbias.nac)[last]
 let vce[1] = v(xcore.xbias.na)[last] - v(xcore.xbias.nac)[last]
 let vce[2] = v(xcore.xbias.nbc)[last] - v(xcore.xbias.nptat)[last]
@@ -125,6 +166,7 @@ let vce[13] = v(xcore.xdet.nc)[last] - v(xcore.xdet.ne)[last]
 let vce[14] = v(xcore.xdet.nm)[last] - v(xcore.xdet.nsink)[last]
 let vce[15] = v(xcore.xamp.mid)[last] - v(xcore.emit)[last]
 let vce[16] = v(xcore.col)[last] - v(xcore.xamp.mid)[last]
+let vce[17] = v(xcore.xdet.nr)[last] - v(xcore.xdet.ner)[last]
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
 echo "vce_max_v = $&vce_max_v"
@@ -133,6 +175,91 @@ let q1_vce = vce[15]
 let q2_vce = vce[16]
 echo "q1_vce_v = $&q1_vce"
 echo "q2_vce_v = $&q2_vce"
+
+* largest terminal pair of every sg13_lv device, settled and with every gate and logic line flipped
+* A pair with both terminals within 10 mV of a vdd_lo rail is the supply itself and is kept apart.
+* The running maxima are variables, which echo rounds to six digits, so a later pair must pass them
+* by 10 uV to take their place.
+set lv_pair_names = ( drain-source gate-source gate-drain drain-bulk source-bulk )
+set lv_state_names = ( settled flipped )
+set lv_max = 0
+set lv_rail = 0
+set lv_where = none
+set lv_valid = 1
+foreach state 1 2
+  if $state eq 1
+    let lv_idx = length(time) - 1
+    let lv_rail_hi = v(vdd_lo)[lv_idx]
+    let lv_core_ma = l.xcore.xload.lload#branch[lv_idx]*1e3
+    set lv_core_settled = "$&lv_core_ma"
+    source lv_terms.cir
+  else
+    * flip every logic line and repeat the start-up into the other state
+    * A second start-up, not an operating point, sets the other state, because the operating point with
+    * every line flipped failed at ss_cold and 2.375 V.
+    foreach line code0 code1 code2 ring strobe reset sample_b swap_b
+      alter elogic_$line gain = 0
+    end
+    foreach line reset_b sample swap
+      alter elogic_$line gain = 1
+    end
+    tran 0.5n 1.5u 0 1n
+    let lv_idx = length(time) - 1
+    let lv_rail_hi = v(vdd_lo)[lv_idx]
+    let lv_core_ma = l.xcore.xload.lload#branch[lv_idx]*1e3
+    source lv_terms.cir
+    * a run whose bias did not start would read a wrong state, so it gives no figure
+    if abs(lv_core_ma - $lv_core_settled) gt 0.05*abs($lv_core_settled)
+      set lv_valid = 0
+      echo "lv pairs: the flipped run carries $&lv_core_ma mA in Q1 against $lv_core_settled mA settled"
+    end
+  end
+  compose lv_first values 0 1 1 0 2
+  compose lv_second values 2 2 0 3 3
+  let lv_terminal = vector(4)
+  set lv_state_max = 0
+  set lv_state_where = none
+  let k = 0
+  while k lt lv_count
+    let lv_terminal[0] = lv_d[k]
+    let lv_terminal[1] = lv_g[k]
+    let lv_terminal[2] = lv_s[k]
+    let lv_terminal[3] = lv_b[k]
+    let j = 0
+    while j lt 5
+      let lv_a = lv_terminal[lv_first[j]]
+      let lv_b_node = lv_terminal[lv_second[j]]
+      let lv_v = abs(lv_a - lv_b_node)
+      let lv_on_rail = ((abs(lv_a) lt 0.01) or (abs(lv_a - lv_rail_hi) lt 0.01)) and ((abs(lv_b_node) lt 0.01) or (abs(lv_b_node - lv_rail_hi) lt 0.01))
+      if lv_on_rail
+        if lv_v gt $lv_rail + 1e-5
+          set lv_rail = "$&lv_v"
+        end
+      else
+        if lv_v gt $lv_state_max + 1e-5
+          set lv_state_max = "$&lv_v"
+          let lv_pick = k + 1
+          let lv_pair_pick = j + 1
+          set device = "$&lv_pick"
+          set pair = "$&lv_pair_pick"
+          set lv_state_where = "$lv_names[$device] $lv_pair_names[$pair]"
+        end
+      end
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+  echo "lv pairs: $lv_state_names[$state] state, largest $lv_state_max V at $lv_state_where"
+  if $lv_state_max gt $lv_max
+    set lv_max = $lv_state_max
+    set lv_where = "$lv_state_where, $lv_state_names[$state] state"
+  end
+end
+echo "lv pairs: $&lv_count sg13_lv devices, largest $lv_max V at $lv_where, largest on the rails $lv_rail V"
+if $lv_valid eq 1
+  echo "lv_pair_max_v = $lv_max"
+  echo "lv_rail_pair_v = $lv_rail"
+end
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
