@@ -10,7 +10,7 @@ RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 
 DRAWN_SWITCHES := ring_switch cap_bank
 
-.PHONY: all setup tools logic layout extract crossings figures calibrate calibrate-mismatch model model-record bench flow test signoff clean
+.PHONY: all setup tools logic layout extract crossings figures calibrate calibrate-mismatch detector-mismatch model model-record bench flow test signoff clean
 
 all: tools logic layout extract
 

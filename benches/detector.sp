@@ -104,9 +104,9 @@ rsample_b sample_b vdd_lo 500
 rswap swap 0 500
 rswap_b swap_b vdd_lo 500
 rstrobe strobe 0 500
-xhold0 vdd_lo det0 reset_x sample swap x0 hold0 inp0 inn0 0 reset_x_b sample_b swap_b sample_hold
+xhold0 vdd_lo det0 reset_x sample swap x0 hold0 inp0 inn0 0 reset_x_b sample_b swap_b vdd_lo sample_hold
 xcmp0 vdd_lo inp0 inn0 strobe swap better0 0 comparator
-xhold1 vdd_lo det1 reset_x sample swap x1 hold1 inp1 inn1 0 reset_x_b sample_b swap_b sample_hold
+xhold1 vdd_lo det1 reset_x sample swap x1 hold1 inp1 inn1 0 reset_x_b sample_b swap_b vdd_lo sample_hold
 xcmp1 vdd_lo inp1 inn1 strobe swap better1 0 comparator
 
 * parameters read back in the control section

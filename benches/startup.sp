@@ -17,16 +17,16 @@ rin rf_in 0 50
 rout rf_out 0 50
 
 * compare path and drivers, connected as at the top level
-xhold vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b sample_hold
+xhold vdd_lo det reset_x sample swap x hold inp inn 0 reset_x_b sample_b swap_b check_b sample_hold
 xcompare vdd_lo inp inn strobe swap better 0 comparator
 xdrive vdd_lo 0 code0_logic_b code1_logic_b code2_logic_b ring_logic_b strobe_logic_b reset_logic
-+ reset_logic_b sample_logic sample_logic_b swap_logic swap_logic_b gate0 gate1 gate2 ring_gate strobe
-+ reset_x reset_x_b sample sample_b swap swap_b drivers
++ reset_logic_b sample_logic sample_logic_b swap_logic swap_logic_b check_logic gate0 gate1 gate2 ring_gate
++ strobe reset_x reset_x_b sample sample_b swap swap_b check_b drivers
 cbetter better 0 3f
 
 * logic lines as the search holds them in reset
 * Each line is vdd_lo times its gain, so it follows the ramp. The control section flips every gain
-* for the other state: code 7, ring shorted, strobe high, reset low, sample and swap high.
+* for the other state: code 7, ring shorted, strobe high, reset low, sample, swap and check high.
 elogic_code0 code0_logic_b 0 vdd_lo 0 1
 elogic_code1 code1_logic_b 0 vdd_lo 0 1
 elogic_code2 code2_logic_b 0 vdd_lo 0 1
@@ -38,6 +38,7 @@ elogic_sample sample_logic 0 vdd_lo 0 0
 elogic_sample_b sample_logic_b 0 vdd_lo 0 1
 elogic_swap swap_logic 0 vdd_lo 0 0
 elogic_swap_b swap_logic_b 0 vdd_lo 0 1
+elogic_check check_logic 0 vdd_lo 0 0
 
 * steady supplies for the released copy
 vheld held_src 0 {vdd}
@@ -177,7 +178,10 @@ echo "q1_vce_v = $&q1_vce"
 echo "q2_vce_v = $&q2_vce"
 
 * largest terminal pair of every sg13_lv device, settled and with every gate and logic line flipped
-* A pair with both terminals within 10 mV of a vdd_lo rail is the supply itself and is kept apart.
+* A pair whose two terminals both lie within the vdd_lo supply (0 to vdd_lo, 10 mV either side) cannot
+* exceed that supply, which the specification sets at up to 1.26 V for these devices, inside the kit's
+* 1.6 V limits. Such pairs are kept apart as lv_rail_pair_v, and every pair with a terminal outside
+* the vdd_lo supply, such as the bias mirror's under vdd, is held in lv_pair_max_v.
 * The running maxima are variables, which echo rounds to six digits, so a later pair must pass them
 * by 10 uV to take their place.
 set lv_pair_names = ( drain-source gate-source gate-drain drain-bulk source-bulk )
@@ -200,7 +204,7 @@ foreach state 1 2
     foreach line code0 code1 code2 ring strobe reset sample_b swap_b
       alter elogic_$line gain = 0
     end
-    foreach line reset_b sample swap
+    foreach line reset_b sample swap check
       alter elogic_$line gain = 1
     end
     tran 0.5n 1.5u 0 1n
@@ -230,7 +234,7 @@ foreach state 1 2
       let lv_a = lv_terminal[lv_first[j]]
       let lv_b_node = lv_terminal[lv_second[j]]
       let lv_v = abs(lv_a - lv_b_node)
-      let lv_on_rail = ((abs(lv_a) lt 0.01) or (abs(lv_a - lv_rail_hi) lt 0.01)) and ((abs(lv_b_node) lt 0.01) or (abs(lv_b_node - lv_rail_hi) lt 0.01))
+      let lv_on_rail = (lv_a gt -0.01) and (lv_a lt lv_rail_hi + 0.01) and (lv_b_node gt -0.01) and (lv_b_node lt lv_rail_hi + 0.01)
       if lv_on_rail
         if lv_v gt $lv_rail + 1e-5
           set lv_rail = "$&lv_v"
@@ -255,7 +259,7 @@ foreach state 1 2
     set lv_where = "$lv_state_where, $lv_state_names[$state] state"
   end
 end
-echo "lv pairs: $&lv_count sg13_lv devices, largest $lv_max V at $lv_where, largest on the rails $lv_rail V"
+echo "lv pairs: $&lv_count sg13_lv devices, largest $lv_max V at $lv_where, largest within the vdd_lo supply $lv_rail V"
 if $lv_valid eq 1
   echo "lv_pair_max_v = $lv_max"
   echo "lv_rail_pair_v = $lv_rail"
