@@ -19,8 +19,8 @@ Detector slope, levels, headroom, settling and ripple at x, both bands
 * gear read the upper band's slope 7% low at ss_hot.
 * Both bands share the step of a 20th of the 28 GHz period. Against a 25th (--at period_points=25)
 * at ss_hot, the slope read 28.731 against 28.733 mV/dB (upper band) and 30.556 against 30.553
-* (lower), the least Vce 0.7439 V in both, settle_mv 0.546 against 0.534 and the ripple at x 0.171
-* against 0.169 mV.
+* (lower), the least Vce 0.7439 V in both, settle_mv 0.546 against 0.534 (read 8 ns after the step
+* then) and the ripple at x 0.171 against 0.169 mV.
 .param period_points = 20
 .param step = {1 / (period_points * 28g)}
 .param ftone0 = 25.5g
@@ -29,7 +29,8 @@ Detector slope, levels, headroom, settling and ripple at x, both bands
 .param fsource1 = {atan(3.14159265358979 * ftone1 * step) / (3.14159265358979 * step)}
 
 * event times
-* Every event is followed by at least 8 ns, the two clock cycles between a code change and its strobe.
+* Every event is followed by at least 8 ns. The search raises its first strobe 1.5 clock cycles (6 ns)
+* after a code change, so the settling errors are read 6 ns after their step.
 * The settled levels are read 12 ns after their step.
 .param t_best = 0.5n
 .param t_on = 8.5n
@@ -227,19 +228,19 @@ echo "source_b0_ghz = $&source_b0_ghz"
 echo "source_b1_ghz = $&source_b1_ghz"
 tran 10p 48.5n 0 $&step_limit
 
-* resting level, and its error 8 ns after the code step with the tone off
+* resting level, and its error 6 ns after the code step with the tone off
 meas tran rest0 avg v(det0) from=0.1n to=0.5n
 meas tran rest1 avg v(det1) from=0.1n to=0.5n
-meas tran quiet0 find v(det0) at=8.45n
-meas tran quiet1 find v(det1) at=8.45n
+meas tran quiet0 find v(det0) at=6.45n
+meas tran quiet1 find v(det1) at=6.45n
 
 * start code at -36 dBm, 8 ns after the tone and the start code were applied
 meas tran start0 avg v(det0) from=15.5n to=16.0n
 meas tran start1 avg v(det1) from=15.5n to=16.0n
 
-* best code at -36 dBm: 8 ns after the code step, and settled 12 ns after it
-meas tran step0 find v(det0) at=24.45n
-meas tran step1 find v(det1) at=24.45n
+* best code at -36 dBm: 6 ns after the code step, and settled 12 ns after it
+meas tran step0 find v(det0) at=22.45n
+meas tran step1 find v(det1) at=22.45n
 meas tran low0 avg v(det0) from=28.0n to=28.5n
 meas tran low1 avg v(det1) from=28.0n to=28.5n
 
@@ -249,9 +250,9 @@ meas tran high1 avg v(det1) from=40.0n to=40.5n
 meas tran top0 avg v(det0) from=48.0n to=48.5n
 meas tran top1 avg v(det1) from=48.0n to=48.5n
 
-* -34 dBm 8 ns after the 2 dB tone step
-meas tran rise0 find v(det0) at=36.45n
-meas tran rise1 find v(det1) at=36.45n
+* -34 dBm 6 ns after the 2 dB tone step
+meas tran rise0 find v(det0) at=34.45n
+meas tran rise1 find v(det1) at=34.45n
 
 * slope in mV/dB over the 2 dB step
 let slope_b0_mv_db = (low0 - high0) / 2 * 1e3
@@ -278,7 +279,7 @@ echo "det_35_b1_v = $&det_35_b1_v"
 echo "det_29_b0_v = $&det_29_b0_v"
 echo "det_29_b1_v = $&det_29_b1_v"
 
-* settling error 8 ns after a code change (without and with the tone) and after a 2 dB tone step
+* settling error 6 ns after a code change (without and with the tone) and after a 2 dB tone step
 let settle_quiet_b0_mv = abs(quiet0 - rest0) * 1e3
 let settle_quiet_b1_mv = abs(quiet1 - rest1) * 1e3
 let settle_tone_b0_mv = abs(step0 - low0) * 1e3

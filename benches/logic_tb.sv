@@ -548,6 +548,9 @@ module logic_tb;
             #0.1;
             cycles++;
         end
+        // check is registered on the falling edge, so it falls half a cycle after the search is dropped
+        @(negedge clk);
+        #0.1;
         dropped = check === 1'b0 && dut.search.calibrated[0] === 1'b0 && dut.search.failed[0] === 1'b0;
         clear_monitors();
         begin

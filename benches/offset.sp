@@ -14,17 +14,16 @@ Compare path offset, polarity, resolve time and hold droop
 .nodeset v(vdd)={vdd} v(vdd_lo)={vdd_lo} v(det_lo)={vdd_lo}
 
 * 1.5 mV steps over plus and minus 7.5 mV hold the 60 sampled runs at tt and ss_hot to 11 slots a
-* ramp. The quantisation adds about 0.4 mV in quadrature to the sigma, which only raises it. Capture at
-* the falling edge reads decisions near the threshold as not better, which moves both thresholds
-* about 1 mV away from zero, so 1 mV steps over plus and minus 6 mV clipped one of 30 samples at tt.
+* ramp. The quantisation adds about 0.4 mV in quadrature to the sigma, which only raises it.
 
 * search timing
 * reset_x is high from the start, as while a band waits for its search, and falls with the
 * second edge. Each code then takes a slot of 6 cycles: apply and settle in cycles 0 and 1, strobe
-* in cycle 2, exchange in cycle 3, strobe again in cycle 4, and sample in cycle 5 only when the
-* code is taken. Every line changes tlog after its clock edge, the routed clock-to-output of strobe
-* that the search's co-simulation also uses. The search captures each decision at the falling edge in
-* the middle of its strobe, so the comparator has half a period less tlog.
+* from the middle of cycle 1 to the middle of cycle 2, exchange in cycles 3 and 4, strobe again from
+* the middle of cycle 3 to the middle of cycle 4, and sample in cycle 5 only when the code is taken.
+* Every line changes tlog after its clock edge, the routed clock-to-output of strobe that the search's
+* co-simulation also uses. The search captures each decision at the falling edge that ends its strobe,
+* so the comparator has a period less tlog.
 .param reset_cycles=2
 .param slot={6*per}
 .param t_code={reset_cycles*per+tlog}
@@ -69,12 +68,13 @@ vcopy copy_end 0 0
 finject 0 det vcopy 1
 
 * logic outputs, both polarities, 100 ps edges through 500 ohm
-* strobe is high in cycles 2 and 4 of every slot of a search, swap in cycles 3 and 4, and sample
-* in cycle 5 of the taken slots.
+* strobe is high from the middle of cycle 1 to the middle of cycle 2, and from the middle of cycle 3
+* to the middle of cycle 4, of every slot of a search, swap in cycles 3 and 4, and sample in cycle 5
+* of the taken slots.
 vreset reset_src 0 pwl(0 {vdd_lo} {t_code} {vdd_lo} {t_code+100p} 0
 + {t_search} 0 {t_search+100p} {vdd_lo} {t_reset} {vdd_lo} {t_reset+100p} 0)
-vfirst first 0 pulse(0 {vdd_lo} {t_code+2*per} 100p 100p {per-100p} {slot})
-vsecond second 0 pulse(0 {vdd_lo} {t_code+4*per} 100p 100p {per-100p} {slot})
+vfirst first 0 pulse(0 {vdd_lo} {t_code+1.5*per} 100p 100p {per-100p} {slot})
+vsecond second 0 pulse(0 {vdd_lo} {t_code+3.5*per} 100p 100p {per-100p} {slot})
 vexchange exchange 0 pulse(0 {vdd_lo} {t_code+3*per} 100p 100p {2*per-100p} {slot})
 vequalise equalise 0 pulse(0 {vdd_lo} {t_code+5*per} 100p 100p {per-100p} {slot})
 vsearch search 0 pwl(0 1 {t_search} 1 {t_search+100p} 0 {t_reset} 0 {t_reset+100p} 1 {t_done} 1 {t_done+100p} 0)
@@ -154,7 +154,7 @@ echo "det_rest_v = $&det_rest_v"
 echo "ring_gate_v = $&ring_gate_v"
 
 * find the first better strobe of each ramp and order
-* A decision is read 50 ps before the falling edge in its strobe cycle, where the logic
+* A decision is read 50 ps before the falling edge that ends its strobe, where the logic
 * captures it, and det is read in the middle of that strobe. The ramp after reset is referred to
 * det during reset, the second one to det at the end of its sample. The threshold lies halfway
 * between det at the first better strobe and det at the same strobe one slot before, and the
@@ -180,7 +180,7 @@ while ramp lt 2
   let order = 0
   while order lt 2
     let row = 2*ramp + order
-    let t_first = (reset_cycles + code_cycles*ramp_start[ramp] + strobe_cycle[order])*per + tlog + per/2
+    let t_first = (reset_cycles + code_cycles*ramp_start[ramp] + strobe_cycle[order])*per + tlog
     let t_last = t_first + code_cycles*(ramp_slots - 1)*per
     meas tran det_first find v(det) at=$&t_first
     meas tran det_last find v(det) at=$&t_last
@@ -194,7 +194,7 @@ while ramp lt 2
       if found eq 0
         if b_read gt vh
           let found = 1
-          let t_mid = t_edge + tlog + per/2
+          let t_mid = t_edge + tlog
           meas tran det_flip find v(det) at=$&t_mid
           let side = 0
           let sides = 2
@@ -212,7 +212,7 @@ while ramp lt 2
             let offsets[row] = ((det_flip + det_before)/2 - det_ref)*1e3
           end
           while side lt sides
-            let t_side = t_edge - code_cycles*side*per
+            let t_side = t_edge - per/2 - code_cycles*side*per
             meas tran t_up when v(strobe)=$&vh rise=1 td=$&t_side
             meas tran t_split when v(split)=$&vh rise=1 td=$&t_up
             let resolve[2*row + side] = (t_split - t_up)*1e9
@@ -292,10 +292,11 @@ meas tran hold_settled find v(hold) at=$&t_settled
 let sample_error_mv = abs(x_settled - hold_settled)*1e3
 echo "sample_error_mv = $&sample_error_mv"
 
-* measure the tone check's step of x against hold, 20 ns after check rises, with x and hold floating
+* measure the tone check's step of x against hold with x and hold floating, a period after check rises,
+* where the search raises the check's first strobe
 let t_check = t_done + 20e-9
 let t_before = t_check - 1e-9
-let t_after = t_check + 19e-9
+let t_after = t_check + per
 meas tran step_before find v(x) at=$&t_before
 meas tran hold_before find v(hold) at=$&t_before
 meas tran step_after find v(x) at=$&t_after

@@ -165,12 +165,12 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R27
      - better reached the best-code flops without a register, and the co-simulation gave the comparator about three times the time that the routed block leaves.
      - serious
-     - better is captured by a falling-edge flop in the middle of each strobe, and the search acts on it at the next rising edge. The co-simulation delays the search's outputs by 0.95 ns, at or above the routed strobe delay of the slow corner.
-     - strobe_delay row (flow bench); logic bench case with better changing at the capture edge; offset bench timing; every calibrate run
+     - strobe rises at a falling edge and its decision is captured by a falling-edge flop at the next falling edge, which gives the comparator a whole period less strobe's routed delay, and the search acts on it at the next rising edge. The co-simulation delays the search's outputs by 0.95 ns, at or above the routed strobe delay of the slow corner. A first cut that raised strobe at the rising edge left the comparator about 1 ns, too little at ss_cold (design notes, Compare path).
+     - strobe_delay row (flow bench); logic bench case with better changing at the capture edge; logic smoke test of the lines at both edges; offset bench timing; every calibrate run
    * - R28
      - strobe, swap and sample were decoded from the slot counter, so a counter transition could fire a runt strobe.
      - serious
-     - strobe, swap, sample, check and reset_x each come from their own flop, decoded from the next state.
+     - strobe, swap, sample, check and reset_x each come from their own flop: swap, sample and reset_x decoded from the next state at rising edges, strobe and check from the state at falling edges.
      - flow rows (violations, setup and hold slack); logic smoke test of the line timing
    * - R29
      - A search without the tone stored a code and raised done.

@@ -19,18 +19,24 @@ set_load 0.015 [all_outputs]
 set_load 0.04 [get_ports {code[*] ring_on}]
 
 # Budget the driver lines
-# Every line must reach its driver within 2 ns of the clock pin's edge, so the switches move together early in the cycle.
-set_output_delay -clock clk -max 2.0 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# Every line must reach its driver within 2 ns of the clock pin's edge that launches it, so the switches move
+# together early in their half cycle. strobe and check are launched by falling-edge flops.
+set rising_outputs [get_ports {code[*] ring_on reset_x sample swap done cal_fail}]
+set falling_outputs [get_ports {strobe check}]
+set_output_delay -clock clk -max 2.0 $rising_outputs
+set_output_delay -clock clk -min 0.0 $rising_outputs
+set_output_delay -clock clk -clock_fall -max 2.0 $falling_outputs
+set_output_delay -clock clk -clock_fall -min 0.0 $falling_outputs
 
 # Budget strobe and the decision
-# better is launched by the rising edge that raises strobe and captured by a falling-edge flop half a period
-# later. strobe must leave within 1 ns of the clock pin's edge (2.9 ns of output delay and the uncertainty), and
-# better must reach the port within 1.8 ns of it, which leaves the comparator and its driver 0.8 ns.
-set_output_delay -clock clk -max 2.9 [get_ports strobe]
-set_input_delay -clock clk -max 1.8 [get_ports better]
-# better moves only after strobe leaves the block, so the least strobe delay at the fast corner bounds it.
-set_input_delay -clock clk -min 0.3 [get_ports better]
+# better is launched by the falling edge that raises strobe and captured by a falling-edge flop a period later.
+# strobe must leave within 1 ns of the clock pin's edge (2.9 ns of output delay and the uncertainty), and better
+# must reach the port within 2.8 ns of that edge, which leaves the comparator and its driver 1.8 ns.
+set_output_delay -clock clk -clock_fall -max 2.9 [get_ports strobe]
+set_input_delay -clock clk -clock_fall -max 2.8 [get_ports better]
+# better falls only after strobe leaves the block at the capture edge, so the least strobe delay at the fast
+# corner bounds it.
+set_input_delay -clock clk -clock_fall -min 0.3 [get_ports better]
 
 # Start the asynchronous pins
 # band and rst_n have no clock. A zero delay gives their paths a start, and the exceptions below set every bound.

@@ -77,7 +77,8 @@ def worst_slack(text, check, source):
 
 
 def strobe_delay(text, source):
-    """Clock-to-output delay of strobe: the arrival of its max path after the launching edge at the clock port."""
+    """Clock-to-output delay of strobe: the arrival of its max path after the launching edge at the clock port.
+    strobe is launched by a falling-edge flop, which OpenSTA reports as the rising edge of the inverted clock clk'."""
     marker = re.search(r"(?m)^strobe clock to output\s*$", text)
     if not marker:
         raise FlowError(f"{source} has no clock-to-output report of strobe")
@@ -86,9 +87,9 @@ def strobe_delay(text, source):
                     rf"(.*?)^\s*({NUMBER})\s+data arrival time\s*$", report, re.M | re.S)
     if not path:
         raise FlowError(f"{source} has no max path to strobe with a data arrival time")
-    edge = re.search(rf"(?m)^\s*{NUMBER}\s+({NUMBER})\s+clock clk \(rise edge\)\s*$", path[1])
+    edge = re.search(rf"(?m)^\s*{NUMBER}\s+({NUMBER})\s+clock clk'? \((?:rise|fall) edge\)\s*$", path[1])
     if not edge:
-        raise FlowError(f"{source} gives no rising clock edge that launches strobe")
+        raise FlowError(f"{source} gives no clock edge that launches strobe")
     delay = float(path[2]) - float(edge[1])
     if not math.isfinite(delay) or delay <= 0:
         raise FlowError(f"{source} gives strobe a clock-to-output delay of {delay}, which is not a positive number")

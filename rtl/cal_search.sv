@@ -49,6 +49,7 @@ module cal_search (
     logic [1:0] calibrated, calibrated_next;
     logic [1:0] failed, failed_next;
     logic searching;
+    logic comparing;
     logic searching_pin_band;
     logic comparing_next;
 
@@ -68,9 +69,10 @@ module cal_search (
     assign searching = (state != IDLE);
 
     // Capture the decision at every falling edge
-    // The sequencer reads only the captures at F2 and F4, in the middle of each strobe. No enable is decoded,
-    // to leave the comparator the most time before the capture. An unknown or unresolved better is stored as
-    // not better.
+    // The sequencer reads only the captures at F2 and F4, the falling edges that end each strobe. strobe rises
+    // at the falling edge before, so the comparator has a whole period less strobe's clock-to-output. No enable
+    // is decoded, to leave the comparator the most time before the capture. An unknown or unresolved better is
+    // stored as not better.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) decision <= 1'b0;
         else if (better) decision <= 1'b1;
@@ -185,24 +187,36 @@ module cal_search (
     end
 
     // Drive the compare path from flops
-    // Each line is decoded from the next state and registered, so no decode glitch reaches the StrongARM's
-    // clock, the exchange or the hold switch. The check step rises a cycle into the first check, after code
-    // 7's sample has fallen, so it never reaches hold. reset_x resets high, and the kit has no flop with an
-    // asynchronous set outside its scan flop, so the flow builds it from a reset flop and an inverter.
+    // Each line is decoded from the state and registered, so no decode glitch reaches the StrongARM's clock,
+    // the exchange or the hold switch. swap, sample and reset_x change at rising edges. strobe and check
+    // change at falling edges, decoded from the state that the rising edge before has set: strobe is high
+    // from the falling edge in the cycle before each strobe slot to the falling edge that captures its
+    // decision. The check step rises half a cycle into each check, after code 7's sample has fallen, so it
+    // never reaches hold, and a whole cycle before the check's first strobe. It falls with the check's second
+    // strobe, at the capture of its last decision, so no line moves after done or cal_fail. reset_x
+    // resets high, and the kit has no flop with an asynchronous set outside its scan flop, so the flow builds
+    // it from a reset flop and an inverter.
+    assign comparing = (state == STEP || state == TONE_CHECK);
     assign comparing_next = (state_next == STEP || state_next == TONE_CHECK);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            strobe <= 1'b0;
+            check <= 1'b0;
+        end else begin
+            strobe <= comparing && (slot == STROBE_FIRST - 1 || slot == STROBE_SECOND - 1);
+            check <= (state == TONE_CHECK) && (slot != CHECK_CYCLES - 1);
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            strobe <= 1'b0;
             swap <= 1'b0;
             sample <= 1'b0;
-            check <= 1'b0;
             reset_x <= 1'b1;
         end else begin
-            strobe <= comparing_next && (slot_next == STROBE_FIRST || slot_next == STROBE_SECOND);
             swap <= comparing_next && (slot_next == EXCHANGE || slot_next == STROBE_SECOND);
             sample <= take;
-            check <= (state_next == TONE_CHECK) && (slot_next != 3'd0 || trial_next != 3'd7);
             // x and hold also sit at vref while the band on the pin waits for its search or has failed.
             // band_meta[0] is the next band_sync.
             reset_x <= (state_next == RESET_HOLD) || (state_next == IDLE && !calibrated_next[band_meta[0]]);

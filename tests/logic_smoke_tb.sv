@@ -64,8 +64,10 @@ module logic_smoke_tb;
         end
     endtask
 
-    // Compare-path lines after each rising edge of the first search, as {reset_x, strobe, swap, sample, check}
+    // Compare-path lines after each rising and each falling edge of the first search, as
+    // {reset_x, strobe, swap, sample, check}
     logic [4:0] lines [1:60];
+    logic [4:0] lines_fall [1:60];
     bit recording = 0;
 
     initial begin
@@ -74,6 +76,8 @@ module logic_smoke_tb;
         for (int cycle = 1; cycle <= 60; cycle++) begin
             @(posedge clk);
             #0.1 lines[cycle] = {reset_x, strobe, swap, sample, check};
+            @(negedge clk);
+            #0.1 lines_fall[cycle] = {reset_x, strobe, swap, sample, check};
         end
         recording = 0;
     end
@@ -95,9 +99,31 @@ module logic_smoke_tb;
         return {1'b0, slot == 2 || slot == 4, slot == 3 || slot == 4, slot == 5 && trial <= 3, 1'b0};
     endfunction
 
+    // Lines expected in the middle of each cycle: strobe and check change at falling edges, so strobe is high
+    // from the middle of the cycle before each strobe cycle, and check from the middle of each check's first
+    // cycle to the middle of its last. The other lines hold what the rising edge set.
+    function automatic logic [4:0] expected_lines_fall(input int cycle);
+        int slot;
+        logic [4:0] rising;
+        rising = expected_lines(cycle);
+        if (cycle <= 4 || cycle >= 52) return rising;
+        if (cycle >= 47) begin
+            slot = cycle - 47;
+            return {rising[4], slot == 1 || slot == 3, rising[2:1], slot != 4};
+        end
+        slot = (cycle - 5) % 6;
+        return {rising[4], slot == 1 || slot == 3, rising[2:1], 1'b0};
+    endfunction
+
     function automatic int first_wrong_cycle();
         for (int cycle = 1; cycle <= 60; cycle++)
             if (lines[cycle] !== expected_lines(cycle)) return cycle;
+        return 0;
+    endfunction
+
+    function automatic int first_wrong_fall();
+        for (int cycle = 1; cycle <= 60; cycle++)
+            if (lines_fall[cycle] !== expected_lines_fall(cycle)) return cycle;
         return 0;
     endfunction
 
@@ -120,6 +146,11 @@ module logic_smoke_tb;
         if (wrong != 0)
             $display("    cycle %0d: reset_x, strobe, swap, sample, check read %b, expected %b", wrong, lines[wrong],
                 expected_lines(wrong));
+        wrong = first_wrong_fall();
+        verify("strobe and check follow the falling edges", wrong == 0);
+        if (wrong != 0)
+            $display("    middle of cycle %0d: reset_x, strobe, swap, sample, check read %b, expected %b", wrong,
+                lines_fall[wrong], expected_lines_fall(wrong));
 
         // Calibrate the lower band
         band = 0;

@@ -56,8 +56,12 @@ check("a log without the report fails", "no clock-to-output" in fails(run_flow.s
 check("a report cut before its arrival time fails", "no max path" in fails(run_flow.strobe_delay, garbled, "garbled"))
 other = slow.replace("Endpoint: strobe (output port", "Endpoint: swap (output port")
 check("a path to another port fails", "no max path" in fails(run_flow.strobe_delay, other, "slow"))
-unlaunched = slow.replace("clock clk (rise edge)", "clock clk (fall edge)", 1)
-check("a path without its launching edge fails", "no rising clock edge" in fails(run_flow.strobe_delay, unlaunched, "slow"))
+for edge in ("clock clk' (rise edge)", "clock clk (fall edge)"):
+    falling = slow.replace("   0.0000    0.0000   clock clk (rise edge)", f"   2.0000    2.0000   {edge}", 1)
+    check(f"a falling launching edge, reported as {edge}, is taken off", abs(run_flow.strobe_delay(falling.replace(
+        "0.9404   data arrival time", "2.9404   data arrival time", 1), "slow") - 0.9404) < 1e-12)
+unlaunched = slow.replace("clock clk (rise edge)", "clock other (rise edge)", 1)
+check("a path without its launching edge fails", "no clock edge" in fails(run_flow.strobe_delay, unlaunched, "slow"))
 
 print("checking the violation counts")
 check("3 router violations read as 3", run_flow.route_drc_count(case("flow_route_drc.rpt"), "drc") == 3)

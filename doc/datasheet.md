@@ -125,9 +125,19 @@ Layouts of the drawn cells, made by `make layout`:
 
 ## Search logic
 
-rtl/cal_search.sv synchronises the band pin with two flops, holds x and hold at the reference for two cycles, then spends six cycles on each code: two strobes with the comparator's inputs exchanged between them, and one cycle of sample when both decisions say the new level is better. An unknown or unresolved decision reads as not better. One code and one calibrated flag are kept for each band.
+rtl/cal_search.sv synchronises the band pin with two flops, holds x and hold at the reference for two cycles, then spends six cycles on each code: two strobes with the comparator's inputs exchanged between them, and one cycle of sample when both decisions say the new level is better. strobe rises at a falling clock edge, and its decision is captured by a falling-edge flop at the next falling edge, which also ends the strobe, so the comparator has a whole period less strobe's clock-to-output. The search acts on the decision at the next rising edge, so a decision that resolves late never loads part of a code. An unknown or unresolved decision reads as not better. strobe, swap, sample, check and reset_x each come from their own flop: swap, sample and reset_x change at rising edges, strobe and check at falling edges. code, done and cal_fail are a select of the stored state by the band pin, so a return to a calibrated band needs no clock.
 
-The search goes through the stock OpenROAD flow for ihp-sg13g2 at a 250 MHz clock (flow/, `make flow`), and is timed at the slow and fast corners with a 5% derate. Its routed figures are in the characteristics above (flow rows).
+After code 7 the search checks the tone. The check line lowers x by a switched MIM (about 16 mV) from half a cycle into each check slot to its last strobe's capture, and the search compares x at code 7, and at code 0 when code 7 lies within that step, with the held best level. The tone is present when an end of the bank falls short of the best by more than the step, and the best code is then stored (code 0 when no code beat it). Otherwise the band is marked failed. One code, one calibrated flag and one failed flag are kept for each band.
+
+| Step | Cycles |
+|---|---|
+| start after rst_n, then x and hold reset while code 0 settles | 5 |
+| each of codes 1 to 7 | 6 |
+| tone check at code 7 | 5 |
+| tone check at code 0, when code 7 is within the step | 5 |
+| from rst_n to done | 52 or 57 |
+
+The search goes through the stock OpenROAD flow for ihp-sg13g2 at a 250 MHz clock (flow/, `make flow`), and is timed at the slow and fast corners with a 5% derate. Its routed figures are in the characteristics above (flow rows). The whole-circuit benches delay the search's outputs by 0.95 ns, at or above the routed clock-to-output of strobe at the slow corner, so the comparator gets no more time in simulation than in the routed block.
 
 ## Model
 

@@ -18,6 +18,8 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Stress bench without a value after the extraction.** The bench saved schematic node names of the bank, which the extracted netlist does not hold, so lv_stress gave no value. It now names the extracted nets. Those names come from layout coordinates, so a change of the bank's layout makes the bench fail until the names follow, rather than pass on missing nodes.
 
+**Tank a code low once wire loads were added.** The nets between blocks now carry estimated loads (col 5 fF and its bank, detector and output taps 2, 1 and 2 fF, rf_out 4 fF, the base and emitter feeds 3 fF each, det 3 fF, x and hold 2 fF each), and every coil a shunt capacitance (5 fF on the load coil, Lb and the output coil, 3 fF on the ring, 1 fF on Le and lret). With the load at 180 pH the best codes fell to 0 to 5 over the corners and lret (upper band 0 at ss_hot and 60 pH), and S11 at ss_hot rose from -9.0 to -7.9 dB (sparams bench, four corners, lret 0, 30p and 60p). The load went to 175 pH, which gives 1 to 5 (173 pH gave 1 to 6, 176 pH 1 to 5 with less room at the low end), and Lb to 390 pH, which gives -8.85 dB at worst. The bank keeps little to spare at either end: at ss_hot and 60 pH the upper band's code 1 is 0.13 dB above code 0, and at ff_cold and 0 pH its code 5 is 0.05 dB above code 6. Widening the reach needs a new drawn bank, which was not done here.
+
 ## Layout
 
 **Transistor bars in the wrong place.** The multi-finger NMOS helper took the largest Activ shape of the kit's nmos PCell as its active area. At 3.5 um fingers that shape is a 0.3 um square, so every bar was placed off the device. It now takes the union of the Activ shapes.
@@ -32,6 +34,12 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Slope under 20 mV/dB after the tank was retuned.** With the load at 180 pH and a coupling of 0.37, the lower band at ss_hot read 17.4 mV/dB and the upper band 19.7 mV/dB (detector bench, every corner). The output mirror went from 6 to 8 in the lower band and from 22 to 26 in the upper. The upper band then gained only 1%, because its output sat near 0.36 V at ss_hot and compressed, so the sink and output devices were doubled in width at the same ratio. The slope at ss_hot is now 21.3 mV/dB in the upper band and 23.0 mV/dB in the lower (detector bench, every corner).
 
+**Low-voltage devices on the 2.5 V rail.** At ff with best-case passives, 85 C and 2.625 V, the bias's sg13_lv PMOS mirror reached 1.27 and 1.29 V source-drain, the detector's PMOS mirror 1.23 V, and the detector's sg13_lv NMOS cascode had its drain at 2.17 V. The detector's cascode and mirror are now sg13_hv. An all-sg13_hv bias mirror failed its operating point at ss_cold in the detector and sparams benches, so the bias keeps its sg13_lv mirror with sg13_hv cascodes under the outputs, which hold every sg13_lv drain 0.53 to 0.63 V below vdd. The startup bench now prints the largest DC terminal pair of every sg13_lv device in the IP, settled and after a second start-up with every gate and logic line flipped, and the lv_dc row holds it at 1.2 V at 2.625 V. A pair whose two terminals lie within the vdd_lo supply is bounded by that supply, which the specification sets at 1.14 to 1.26 V for the compare path, drivers and switches, so such pairs are printed apart as lv_rail_pair_v (1.26 V at ff_cold, inside the kit's 1.6 V limit for every sg13_lv pair) and only pairs with a terminal outside vdd_lo are held at 1.2 V. The first classification, by terminals within 10 mV of a rail, read 1.227 V at ff_cold on the comparator's side select, whose inner stack node floats 30 mV under vdd_lo. With the supply rule the largest pair is 0.82 V, on the bias mirror at ff_cold (startup bench, four corners, `--at vdd=2.625`). The kit's sg13_hv model cards give 1.6 V for drain-bulk and source-bulk, which hv devices here exceed (the cascode base pull-down xmcasoff among them). The process specification measures the thick-oxide devices at 3.3 V drain-source with the bulk at the source, so that figure was not taken as binding, and nothing was changed for it.
+
+**Slope margin.** The slope was raised to 25 mV/dB or more at every corner, so that a mismatch sigma of about 5% of the slope still leaves the specification's 20 mV/dB. The tap went from 32 to 80 fF, the rectifier to one full PTAT unit over 750 ohm, and the output mirror to 6.5 in the lower band and 18.5 in the upper. A copy of the rectifier's rest current is fed into the node behind the upper band's extra output fingers, which keeps det at 0.67 V at rest and 0.53 V at the tone at ss_hot, so the output stays in saturation. Without it, a scratch run of an earlier cut over 16 mismatch seeds lost up to 30% of the slope, because the kit gives every npn13G2 a 10% area mismatch whatever its Nx. The detector's rest current rose from about 155 to 447 uA at tt. The slope now reads 28.7 mV/dB at ss_hot (upper band), 40.8 at ss_cold, 51.2 at tt and 72.9 at ff_cold at the least, with det_vce_min 0.744 V or more (detector bench, each corner). det settles within 1.05 mV of its final level two cycles after a code step at ff_cold, against 0.81 mV before, which is 0.013 dB at that corner's slope.
+
+**Detector bench read with gear and no pre-warp.** The bench integrated with gear at a fixed step, which answers about 2% high in frequency. It now runs trapezoidal integration at a fixed step of a 20th of the 28 GHz period with each band's source pre-warped. Gear at the same step damps the tank and read the upper band's slope 7% low. A 25th of the period read 28.733 against 28.731 mV/dB at ss_hot. The bench's settled reads come 12 ns after each step instead of 16, and a corner costs 298 to 421 CPU seconds against 447 to 825 before (`signoff sim signoff/lna.toml detector`, each corner, this machine).
+
 ## Compare path
 
 **Polarity check reading four errors.** In ngspice's control language `let seen = b_read > vh` redirects the output to a file named vh instead of comparing, and `vector(4)` holds 0 to 3 rather than zeros. The comparator's sign was right. The bench now uses gt, lt and ne and sets each expected value.
@@ -43,6 +51,14 @@ These notes keep each design failure met while the IP was built, with its cause 
 **Offset bench without vdd.** The offset row names the detector and the comparator, but the bench drove det from an ideal source at a guessed level and never used vdd, so signoff refused to judge the row at the corners. The bench now runs the bias block and the detector from vdd and vdd_lo, with the detector's input at vdd as the collector sits with no tone, and steps det by a current mirrored from a copy of the detector's load, so every threshold is taken from det as simulated. A current sized for the typical load gave steps of only 0.7 of the intended at ff_cold. The bench follows the search's 6-cycle codes with a one-cycle sample, and steps det by 1 mV a slot over plus and minus 6 mV to hold a run near 20 CPU seconds. A run whose threshold lies outside the ramp is counted in clipped_ramps, and its offset then reads as a lower bound. With 0.5 mV steps, 5 of 120 runs over the four corners clipped, at ss_hot and ff_cold (offset bench, `signoff sim signoff/lna.toml offset --corner tt,ss_cold,ss_hot,ff_cold`, 30 samples each, schematic).
 
 **Hold capacitor on the wrong rail.** The hold capacitor's bottom plate returned to gnd while the detector filter returns to vdd_lo, so a step on vdd_lo moved x and not hold. It now returns to vdd_lo.
+
+**Decision captured at the edge that acted on it.** better reached the best-code flops with no register, so a decision that resolved at the edge could load some bits of best and not others. The search's first registered cut captured better in a falling-edge flop in the middle of each strobe, which rose at a rising edge, acted on it at the next rising edge, and drove strobe, swap, sample, check and reset_x each from its own flop. The co-simulation delays the search's outputs by 0.95 ns, at or above the routed strobe delay at the slow corner, and the offset bench changes its lines 0.95 ns after each edge and reads each decision 50 ps before the falling edge. That left the comparator about 1 ns, which failed at ss_cold (next entry).
+
+**Comparator out of time at ss_cold.** The clean-clone CI run of commit 30aec5c failed two rows at ss_cold. In the lower band at 60 pH the search kept code 0 while code 1 was 0.55 dB better (cal_error 0.5537 dB), although x lay 20.6 mV below hold at both strobes of code 1 (calibrate bench with `--at record=1`). The model bench stopped, because its offset deck at ss_cold found no better decision in either ramp: better read 0.01 to 0.40 V at the capture over plus and minus 7.5 mV, and the offset read -6.8 mV with no mismatch. At ss_cold the StrongARM with its 0.5 um latch and its side select of two PMOS in series does not bring better up within the 1.05 ns between strobe's arrival and the falling edge, even for 20 mV at x. strobe and check now come from falling-edge flops. strobe rises at the falling edge in the cycle before each strobe slot and falls at the falling edge that captures its decision, so the comparator has a whole period less strobe's routed delay, 3.1 ns at 250 MHz. The first strobe then comes 1.5 cycles (6 ns) after the code changes instead of 2, and the detector bench reads its settling error there. check rises half a cycle into each check slot, a period before the check's first strobe as before, and falls at the capture of its second decision, so no line moves after done or cal_fail. The same ss_cold run then took code 1 (cal_error 0 dB, 442.97 CPU seconds), and 29 offset samples at ss_cold read a sigma of 0.77 mV and a take threshold of -1.46 mV mean and 0.84 mV sigma, with resolve times up to 2.0 ns (`signoff sim signoff/lna.toml offset --corner ss_cold`, this machine). The model bench at ss_cold read an offset of -0.37 mV with no mismatch, no clipped ramp and a gain error of 0.045 dB (`signoff sim signoff/lna.toml model --corner ss_cold`, 575.5 CPU seconds). Its sample 5 failed its operating point with NaN at the first iteration, as in the entry on NaN below, and ss_cold is not one of the take threshold row's corners.
+
+**Tone check.** Without a tone every code ties, and the search stored code 0 as calibrated. After code 7 the search now lowers x by a switched 3 um MIM (16.2 mV at tt, 15.4 mV at ss_hot, offset bench check_step_mv) and compares x at code 7, and then at code 0 when code 7 is within the step, with the held best level. The tone is present when an end falls short of the best by more than the step. hold carries the same MIM to vdd_lo, so both inputs keep equal capacitance. The step lies above the take threshold's |mean| + 3 sigma at both corners and below the 2 dB or more by which the worse end of the bank falls short of the best code (about 50 mV at 25 mV/dB). A search takes 52 cycles from rst_n when code 7 is short and 57 when code 0 is checked too. On transistors at tt with no tone the search raised cal_fail after 57 cycles with done low and code 0, and every compare-path line stayed still for the next 100 ns (no_tone bench). Around the model, an offset above the step (plus or minus 20 mV with a 16 mV step) reads no tone as a tone, and the logic bench keeps that case to show the limit.
+
+**Operating point lost to NaN.** One mismatch sample of the offset bench at tt failed its operating point. Every node was NaN after the first iteration, from the HBTs' self-heating evaluated at zero bias, and gmin and source stepping then failed. The offset, calibrate and codes decks now set the supplies as the starting guess of the operating point (.nodeset), which solved that sample and gave the same offset as skipping the first iteration.
 
 ## Calibration run
 
@@ -68,17 +84,27 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Band return test that could not tell the bands apart.** At tt both bands stored code 2. The modes deck now uses tones of 25 and 28.5 GHz, changes band during the first search, and stores code 3 in the lower band and 0 in the upper (modes bench, tt, before the last retune of the tank).
 
+**A 16th of the period.** With the tone check a search runs 52 or 57 cycles instead of 48, so the search deck now stops 2.2 ns after done rises (ngspice's stop when, then resume) and steps at a 16th of the carrier period with the source pre-warped. At tt against a 20th it chose the same code 3 in the upper band, read 13.297 against 13.304 dB at rf_out, took 96,477 against 120,470 points and 325 against 411 CPU seconds. The lower band at a 16th read 0.0099 dB from its sp gain (calibrate bench, tt, 30 pH, `--at period_points=16`). The modes deck steps at a 16th as well.
+
+**Band change read before the output delay.** With the search's outputs delayed by 0.95 ns the modes deck read done 1 ns after the band pin moved, before done had fallen, and band_change read 0 (modes bench, tt). done is now read 2 ns after the pin.
+
+**Stress search lost between runs.** The first cut of the stress bench's power search kept its state in vectors, which destroy removes with each run's plot, so every run after the first read band 0 code 0 with no power. The state is now kept in shell variables. The worst state at -20 dBm is raised by secant steps to 1.2 V. At tt that is the lower band at code 2, which reaches 1.2 V at -13.25 dBm (stress bench, tt).
+
 ## Model, logic and flow
 
 **Model bench over its CPU budget.** The first cut of the model bench swept S21 in 100 MHz steps, stepped the power sweep at 5 ns and ran the offset bench's full ramps, and took up to 374 CPU seconds at ff_cold against a budget of 350 (`signoff sim signoff/lna.toml model`, four corners). S21 is now swept in 200 MHz steps, the power sweep takes 16 points a carrier period, and the offset deck runs plus and minus 4 mV ramps with 10 ns of droop. Against the longer version at ff_cold the input P1dB moved by about 0.1 dB and the detector's time constant by about 7%, and the four corners then took 255 to 306 CPU seconds.
 
 **Model parameters set during a run have no effect.** lna_rf and lna_detector recompute when their inputs change, so a parameter that a testbench sets through the hierarchy takes effect only at the next change of band, code, frequency or power. The logic bench sets each case's parameters with the tone off and then turns the tone on.
 
-**Negative slack in the flow.** The first routed run of the search missed setup by 0.064 ns at the slow corner on strobe and hold by 0.019 ns at the fast corner from better into the first vote (flow bench, `signoff sim signoff/lna.toml flow`). The output budget of strobe went to 1.75 ns and the hold margin to 0.1 ns, which met setup with 0.035 ns, and the least delay of better went to 0.3 ns, which met hold with 0.145 ns. better cannot change before strobe leaves the block, which in the routed block is at least 0.44 ns after the clock edge at the fast corner, so a least delay of 0.3 ns holds. The 1.25 ns left for the comparator's decision is a budget of the flow, not a figure of a comparator bench.
+**Negative slack in the flow.** The first routed run of the search missed setup by 0.064 ns at the slow corner on strobe and hold by 0.019 ns at the fast corner from better into the first vote (flow bench, `signoff sim signoff/lna.toml flow`). strobe and check now leave from falling-edge flops, strobe within 1 ns of the clock pin's falling edge, and better must reach the port within 2.8 ns of that edge, which leaves the comparator and its driver 1.8 ns in the constraints; the other lines leave within 2 ns of the edge that launches them. better falls only after strobe leaves at the capture edge, so its least delay is 0.3 ns after that edge. The routed block meets these with 0.125 ns of setup slack at the slow corner and 0.137 ns of hold slack at the fast, and strobe leaves 0.875 ns after the edge at the slow corner and 0.367 ns at the fast (flow bench, this machine).
 
-**Comparator time in the flow's budget.** The flow's constraints give the comparator and its driver 1.25 ns from strobe to better. The offset bench's resolve time, taken at the decision closest to the threshold, read 1.16 to 1.52 ns over the corners in the model bench's runs without mismatch. A decision that late is one within about a millivolt of the threshold, and the search reads it as not better, as it reads any unresolved decision. The routed strobe leaves 0.44 ns after the edge at the fast corner, well inside its 1.75 ns budget, so the real circuit leaves the comparator more time than the budget does. The budget was not widened.
+**Comparator time in the flow's budget.** With strobe raised at the rising edge, the offset bench's resolve time at the decision nearest the threshold read 1.14 to 2.04 ns at tt and 1.48 to 2.07 ns at ss_hot over 30 samples, more than the 0.8 ns that the constraints gave and the about 1 ns that the routed block left. With strobe raised at the falling edge the constraints give 1.8 ns and the routed block about 3.1 ns, and at ss_cold the slowest of 30 samples resolved in 2.0 ns. A decision still unresolved at the capture, one nearer the threshold than any of these, reads as not better, and the offset bench runs with the routed delay, so the take threshold row counts it. The model's decision time is the offset bench's resolve time from strobe at the comparator, while the model's strobe has no delay, so the model gives its comparator up to 1 ns more than the transistors have.
 
 **A model fault that stopped the bench.** The first model fault tried was a side select that read the latch outputs the wrong way round (ip/comparator.spice), which inverts every decision. The model bench stopped on it before printing any figure, because its offset deck found 8 polarity errors (`signoff sim signoff/lna.toml model --corner tt` on the patched copy). That is a refusal, not a figure of the model moving, so the planted fault is now a slip at the top level that feeds the ring driver from the logic's true ring line instead of its inverse. The model's blocks are driven by their own decks and do not see it. On the patched copy at tt the transistors' calibration of the upper band ran on the open ring and read 17.74 dB at 28 GHz against the model's 13.26 dB, so model.gain_error_db read 4.48 dB against its limit of 1 dB (same command, 317 CPU seconds).
+
+**A test model that never took codes 1 and 2.** The search smoke test's compare model computed the difference of trial and peak as unsigned, so every code below the peak read about -9e18. Codes 1 and 2 were never taken, and the old test passed by chance. The difference is now signed.
+
+**A flat bank reads as no tone.** The logic bench's case of a response flat over the whole bank expected code 0 stored. A bank flat everywhere cannot be told from a missing tone, so that case now expects cal_fail, and a new case with codes 0 to 6 flat and code 7 lower expects code 0.
 
 ## Records outside CI
 
