@@ -57,6 +57,13 @@ rcode1_held code1_held 0 500
 rcode2_held code2_held 0 500
 .ic v(xheld.xbias.pg)={vdd} v(xheld.xbias.na)=0 v(xheld.xbias.vb)=0 v(xheld.xbias.nref)=0
 
+* start the operating point from the rails
+* The ramped supplies are at zero there, so every HBT of the ramped copy sits at zero bias, where the
+* self-heating model gives NaN at the first iteration. With the planted short cascode resistor, gmin and
+* source stepping then failed at ss_hot. A starting guess at the rails avoids that first evaluation,
+* and the operating point still solves to the supplies at zero.
+.nodeset v(vdd)={vdd} v(vdd_lo)={vdd_lo} v(vdd_held)={vdd} v(vdd_lo_held)={vdd_lo}
+
 .control
 * list every sg13_lv device of the circuit with its drain, gate, source and bulk
 * The expanded listing names each kit device as n.<instance path>.nsg13_lv_nmos (or _pmos), so a device

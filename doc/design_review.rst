@@ -215,10 +215,15 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R37
      - A registered decision would cost a seventh cycle a code, and registered switch lines would break the band return.
      - moderate
-     - The falling-edge capture keeps six cycles a code. code, ring_on, done and cal_fail stay a select of the stored state by the band pin.
+     - The falling-edge capture keeps six cycles a code, with strobe raised at the falling edge before. code, ring_on, done and cal_fail stay a select of the stored state by the band pin.
      - cal_cycles row; band_return row; logic bench return with the clock stopped
    * - R38
      - The CPU and wall-time budgets did not close with the third band.
      - moderate
      - Every run prints its CPU seconds and points, the calibrate and modes runs step at a 16th of the carrier period, and a calibrate run stops 2.2 ns after done. The third band's budget is rebased on the whole run recorded in the design notes.
      - cpu_s of every run; the whole run in the design notes
+   * - Minor
+     - The detector bench integrated with gear at a fixed step and no pre-warp, the 100 MHz clock was shown at tt only while the hold droops most when hot, and every bench feeds the supplies through 0.1 ohm with no package inductance.
+     - minor
+     - The detector bench runs trapezoidal integration at a fixed step with its tones pre-warped. The slowest clock is recorded at ss_hot. Package inductance is not modelled: the specification gives no package, and the IP user's supply decoupling is outside the block.
+     - detector bench (det_vce_min, slope_margin); make calibrate CORNER=ss_hot CLOCK=100meg, recorded in the design notes

@@ -26,8 +26,11 @@ xmref gnd vref gnd gnd sg13_lv_nmos w=10u l=10u ng=1 as=3p ad=3p ps=20.6u pd=20.
 
 * reset and hold switches
 * PMOS alone, because x and hold sit within 0.3 V below vref, where an NMOS is nearly off.
-xmrx x reset_x_b vref vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrh hold reset_x_b vref vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* 4 um, so that x settles to vref within the two reset cycles when det moves at the tone's onset or
+* a band change: at ss_cold 1 um left x about 1.5 mV from vref as the reset ended, after det fell
+* 0.2 V at the onset, and the swing it drove through the preamplifier upset the stored offset.
+xmrx x reset_x_b vref vdd_lo sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmrh hold reset_x_b vref vdd_lo sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xms x sample_b hold vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * input exchange, hold on gate_a while swap is low
@@ -61,11 +64,14 @@ xcnb gate_b drain_a cap_cmim w=1.8u l=1.8u
 * offset storage
 * While reset_x or sample is high, x and hold are equal and inp and inn are set to vbias, so the
 * capacitors store the preamplifier offset. 150 fF keeps most of the preamplifier swing against
-* the StrongARM input capacitance.
+* the StrongARM input capacitance. vbias is about 0.66 V at ss_cold, where these PMOS have little
+* overdrive, so they are 2 um: at 0.5 um they could not follow the preamplifier's swing during a
+* reset, and a calibration at ss_cold carried about 60 mV of stored error at inp and inn, 17 mV
+* referred to x, into its first codes.
 xcza inp drain_b cap_cmim w=10u l=10u
 xczb inn drain_a cap_cmim w=10u l=10u
-xmzra inp reset_x_b vbias vdd_lo sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmzsa inp sample_b vbias vdd_lo sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmzrb inn reset_x_b vbias vdd_lo sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmzsb inn sample_b vbias vdd_lo sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmzra inp reset_x_b vbias vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmzsa inp sample_b vbias vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmzrb inn reset_x_b vbias vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmzsb inn sample_b vbias vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends sample_hold

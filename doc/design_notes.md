@@ -56,9 +56,13 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Comparator out of time at ss_cold.** The clean-clone CI run of commit 30aec5c failed two rows at ss_cold. In the lower band at 60 pH the search kept code 0 while code 1 was 0.55 dB better (cal_error 0.5537 dB), although x lay 20.6 mV below hold at both strobes of code 1 (calibrate bench with `--at record=1`). The model bench stopped, because its offset deck at ss_cold found no better decision in either ramp: better read 0.01 to 0.40 V at the capture over plus and minus 7.5 mV, and the offset read -6.8 mV with no mismatch. At ss_cold the StrongARM with its 0.5 um latch and its side select of two PMOS in series does not bring better up within the 1.05 ns between strobe's arrival and the falling edge, even for 20 mV at x. strobe and check now come from falling-edge flops. strobe rises at the falling edge in the cycle before each strobe slot and falls at the falling edge that captures its decision, so the comparator has a whole period less strobe's routed delay, 3.1 ns at 250 MHz. The first strobe then comes 1.5 cycles (6 ns) after the code changes instead of 2, and the detector bench reads its settling error there. check rises half a cycle into each check slot, a period before the check's first strobe as before, and falls at the capture of its second decision, so no line moves after done or cal_fail. The same ss_cold run then took code 1 (cal_error 0 dB, 442.97 CPU seconds), and 29 offset samples at ss_cold read a sigma of 0.77 mV and a take threshold of -1.46 mV mean and 0.84 mV sigma, with resolve times up to 2.0 ns (`signoff sim signoff/lna.toml offset --corner ss_cold`, this machine). The model bench at ss_cold read an offset of -0.37 mV with no mismatch, no clipped ramp and a gain error of 0.045 dB (`signoff sim signoff/lna.toml model --corner ss_cold`, 575.5 CPU seconds). Its sample 5 failed its operating point with NaN at the first iteration, as in the entry on NaN below, and ss_cold is not one of the take threshold row's corners.
 
+**Offset from the reset at ss_cold.** In the clean-clone CI run of commit 9677c49 the upper band at ss_cold and 60 pH kept code 0 while code 1 was 0.28 dB better (cal_error 0.2786 dB, inside the 0.5 dB limit). A copy of that run's search deck that saved the compare path showed x 13.8 mV below hold at both strobes of code 1, but inp - inn at the StrongARM read -3 and -114 mV where the preamplifier's gain of 3.5 gives +48 and -48 mV: about -60 mV of offset, 17 mV referred to x, carried from the reset. The run releases rst_n 3 ns after the tone starts, so det falls about 0.2 V during the two reset cycles, as it also moves at a band change. The 1 um reset switches at x and hold left x 1.5 mV from vref when the reset ended, and the 0.5 um PMOS that set inp and inn to vbias (about 0.66 V at ss_cold, little overdrive) could not follow the preamplifier's swing. The reset switches went to 4 um and the offset storage switches to 2 um. The same deck then read x within 0.05 mV of hold and inp - inn within 2.7 mV at the end of the reset, about -8 mV at the StrongARM (2.3 mV referred to x) at code 1, and took code 1, the best code. The offset bench holds det still through its reset, so it does not see this. A copy of the offset bench with det falling 0.2 V during the first reset read thresholds of -7 to -10 mV at ss_cold, most of it det still settling after the reference read during the reset, so that change was not kept. The calibrate runs, which start the tone and the reset together, hold this effect through cal_error.
+
 **Tone check.** Without a tone every code ties, and the search stored code 0 as calibrated. After code 7 the search now lowers x by a switched 3 um MIM (16.2 mV at tt, 15.4 mV at ss_hot, offset bench check_step_mv) and compares x at code 7, and then at code 0 when code 7 is within the step, with the held best level. The tone is present when an end falls short of the best by more than the step. hold carries the same MIM to vdd_lo, so both inputs keep equal capacitance. The step lies above the take threshold's |mean| + 3 sigma at both corners and below the 2 dB or more by which the worse end of the bank falls short of the best code (about 50 mV at 25 mV/dB). A search takes 52 cycles from rst_n when code 7 is short and 57 when code 0 is checked too. On transistors at tt with no tone the search raised cal_fail after 57 cycles with done low and code 0, and every compare-path line stayed still for the next 100 ns (no_tone bench). Around the model, an offset above the step (plus or minus 20 mV with a 16 mV step) reads no tone as a tone, and the logic bench keeps that case to show the limit.
 
 **Operating point lost to NaN.** One mismatch sample of the offset bench at tt failed its operating point. Every node was NaN after the first iteration, from the HBTs' self-heating evaluated at zero bias, and gmin and source stepping then failed. The offset, calibrate and codes decks now set the supplies as the starting guess of the operating point (.nodeset), which solved that sample and gave the same offset as skipping the first iteration.
+
+**Planted fault not caught at ss_hot.** In the clean-clone CI run of commit 9677c49 the copy with the short cascode base resistor read vce_max 1.65 to 1.67 V at tt, ss_cold and ff_cold, but its startup run at ss_hot failed the operating point with NaN at the first iteration, and signoff then counted the row as not measured rather than failed. The startup deck starts from zero supplies, where every HBT of the ramped copy sits at zero bias. It now sets the rails as the starting guess (.nodeset), and the operating point still solves to zero supplies. The patched copy then read 1.679 V at ss_hot, and the unpatched bench read the same figures as before at every corner to within 0.5 ns of start time (startup bench, four corners, both supplies).
 
 ## Calibration run
 
