@@ -11,7 +11,7 @@ from pathlib import Path
 
 CODES = range(8)
 # Conditions that a row may set, ahead of the header, whose .param then wins
-DEFAULTS = {"power_up": 0, "clock": "249.7meg", "period_points": 16, "record": 0}
+DEFAULTS = {"power_up": 0, "clock": "249.7meg", "period_points": 12, "record": 0}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SIMULATION_ERRORS = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|undefined parameter|"

@@ -8,7 +8,7 @@ Coarse-band LNA calibration search
 .param ftone = {band > 0.5 ? 28g : 25.5g}
 
 * The trapezoidal rule at a fixed step h answers a tone f as the circuit would at (2/h) tan(pi f h),
-* 1.3% high at a 16th of the period, which on the flank of the tank reads tenths of a dB off the sp gain.
+* 2.3% high at a 12th of the period, which on the flank of the tank reads tenths of a dB off the sp gain.
 * With the step fixed, the source is pre-warped so that the circuit responds as at ftone. From zero
 * supplies truncation error sets the step, so the tone is left as it is there.
 .param fsource = {power_up > 0.5 ? ftone : ftone * period_points / 3.14159265358979 * atan(3.14159265358979 / period_points)}
@@ -84,10 +84,11 @@ if @vprobe_record[dc] > 0.5
   save v(xlna.xanalog.det) v(xlna.xanalog.x) v(xlna.xanalog.hold) v(xlna.xanalog.strobe)
 end
 
-* run to 2.2 ns after done, with a step of a 16th of the carrier period
-* With the source pre-warped, a 16th against a 20th at tt (upper band, 30 pH) gave the same code and
-* cycles, 0.007 dB less gain at rf_out and a fifth fewer points. Without pre-warping, a 20th against
-* a 25th had moved the gain by up to 0.023 dB.
+* run to 2.2 ns after done, with a step of a 12th of the carrier period
+* With the source pre-warped, a 12th against a 16th at tt (upper band, 30 pH) gave the same code and
+* cycles, 0.034 dB more gain at rf_out (0.031 dB from the sp gain against 0.003) and a fifth less
+* CPU time. A 16th against a 20th had moved the gain by 0.007 dB, and without pre-warping a 20th
+* against a 25th by up to 0.023 dB.
 * From zero supplies, truncation error alone sets the step, with trtol back at 1, so the 325 ns before
 * the tone take few points. With the tone on it gives steps near a 25th of the carrier period.
 * The deck runs no operating point of its own, since the search's co-simulation cannot restart.

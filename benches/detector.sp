@@ -17,11 +17,12 @@ Detector slope, levels, headroom, settling and ripple at x, both bands
 * trtol 50 keeps every step at h, where truncation control would shorten steps unevenly and leave the
 * pre-warp wrong. Gear is not used, because at this step it damps the tank: a copy of this deck with
 * gear read the upper band's slope 7% low at ss_hot.
-* Both bands share the step of a 20th of the 28 GHz period. Against a 25th (--at period_points=25)
-* at ss_hot, the slope read 28.731 against 28.733 mV/dB (upper band) and 30.556 against 30.553
-* (lower), the least Vce 0.7439 V in both, settle_mv 0.546 against 0.534 (read 8 ns after the step
-* then) and the ripple at x 0.171 against 0.169 mV.
-.param period_points = 20
+* Both bands share the step of a 12th of the 28 GHz period. Against a 20th (--at period_points=20)
+* at ss_hot, the slope read 28.729 in both (upper band) and 30.567 against 30.556 mV/dB (lower),
+* the least Vce 0.7439 V in both and settle_mv 1.959 against 1.931, in a third less CPU time. The
+* ripple at x read 0.153 against 0.174 mV, since a 12th samples the ripple at twice the tone 6 times
+* a period. A 20th against a 25th had read the slope within 0.003 mV/dB.
+.param period_points = 12
 .param step = {1 / (period_points * 28g)}
 .param ftone0 = 25.5g
 .param ftone1 = 28g

@@ -34,8 +34,12 @@ def with_parameters(text, values):
     return "\n".join(lines[:-1] + [f".param {name}={value}" for name, value in values.items()] + [".end", ""])
 
 
-def run_deck(name, deck, folder, top, root, values):
+def run_deck(name, deck, folder, top, root, values, options=""):
     text = compose(deck, folder, top).replace("$ROOT", str(root))
+    if options:
+        if "\n.control\n" not in text:
+            raise BenchError(f"the {name} deck has no .control line to put .options {options} ahead of")
+        text = text.replace("\n.control\n", f"\n.options {options}\n.control\n", 1)
     return simulate(name, with_parameters(text, values), folder)
 
 
@@ -150,8 +154,9 @@ def main():
     # under a millivolt, is left out. Without mismatch both thresholds lie within 2.2 mV at every corner,
     # so the ramps span 4 mV, and the droop is not measured. That halves the deck's time. A threshold
     # outside the ramp fails the bench as a clipped ramp.
+    # At the deck's default reltol the resolve time reads 0.2 ns early, so this run keeps 1e-4.
     offset = run_deck("offset", root / "benches/offset.sp", folder, top, root,
-                      {"band": BAND, "span_mv": 4, "step_mv": 1, "droop_ns": 10})
+                      {"band": BAND, "span_mv": 4, "step_mv": 1, "droop_ns": 10}, options="reltol=1e-4")
     compare_figures = figures(offset, ["offset_mv", "offset_swapped_mv", "vref_v", "resolve_ns",
                                        "polarity_errors", "clipped_ramps", "check_step_mv"], "the offset deck")
     if compare_figures["polarity_errors"] != 0 or compare_figures["clipped_ramps"] != 0:

@@ -5,6 +5,14 @@ Coarse-band LNA band changes from the operating point
 .param tone0 = 25g
 .param tone1 = 28.5g
 .param emf = 11.25m
+
+* step of a 12th of the higher tone's period, as in the calibrate bench
+* The trapezoidal rule at a fixed step h answers a tone f as the circuit would at tan(pi f h) / (pi h),
+* so each source is pre-warped to atan(pi f h) / (pi h), and the circuit responds as at its tone.
+.param points = 12
+.param h_step = {1 / (points * tone1)}
+.param source0 = {atan(3.14159265358979 * tone0 * h_step) / (3.14159265358979 * h_step)}
+.param source1 = {atan(3.14159265358979 * tone1 * h_step) / (3.14159265358979 * h_step)}
 .param clock_period = {1 / 249.7meg}
 
 * sequence
@@ -36,7 +44,7 @@ rband band_source band 1k
 venv0 env0 0 pwl(0 0 {t_change0} 0 {t_change0 + 100p} 1 {t_change1} 1 {t_change1 + 100p} 0)
 venv1 env1 0 pwl(0 1 {t_change0} 1 {t_change0 + 100p} 0 {t_change1} 0 {t_change1 + 100p} 1
 + {t_return} 1 {t_return + 100p} 0)
-btone tone_source 0 v = emf * (v(env0) * sin(2 * pi * tone0 * time) + v(env1) * sin(2 * pi * tone1 * time))
+btone tone_source 0 v = emf * (v(env0) * sin(2 * pi * source0 * time) + v(env1) * sin(2 * pi * source1 * time))
 rtone tone_source rf_in 50
 rload rf_out 0 50
 
@@ -60,7 +68,7 @@ xlna rf_in rf_out vdd vdd_lo band clk rst_n done cal_fail code0 code1 code2 0 ln
 
 * parameters read back in the control section
 vprobe_vdd_lo probe_vdd_lo 0 dc {vdd_lo}
-vprobe_tone1 probe_tone1 0 dc {tone1}
+vprobe_step probe_step 0 dc {h_step}
 vprobe_period probe_period 0 dc {clock_period}
 vprobe_change0 probe_change0 0 dc {t_change0}
 vprobe_change1 probe_change1 0 dc {t_change1}
@@ -70,14 +78,13 @@ vprobe_end probe_end 0 dc {t_end}
 .control
 save v(done) v(code0) v(code1) v(code2) v(xlna.xanalog.strobe) v(xlna.xanalog.sample)
 
-* step of a 16th of the higher tone's period, as in the calibrate bench
 let rail_lo = @vprobe_vdd_lo[dc]
 let period = @vprobe_period[dc]
 let t_change0 = @vprobe_change0[dc]
 let t_change1 = @vprobe_change1[dc]
 let t_return = @vprobe_return[dc]
 let t_end = @vprobe_end[dc]
-let step_limit = 1 / (16 * @vprobe_tone1[dc])
+let step_limit = @vprobe_step[dc]
 tran 10p $&t_end 0 $&step_limit
 let half = rail_lo / 2
 

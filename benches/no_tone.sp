@@ -47,7 +47,8 @@ vprobe_release probe_release 0 dc {t_release}
 
 .control
 save v(rst_n) v(done) v(cal_fail) v(code0) v(code1) v(code2) v(xlna.xanalog.strobe) v(xlna.xanalog.sample)
-+ v(xlna.xanalog.swap) v(xlna.xanalog.check_b)
++ v(xlna.xanalog.swap) v(xlna.xanalog.check_b) v(xlna.xanalog.ring_gate) v(xlna.xanalog.gate0)
++ v(xlna.xanalog.gate1) v(xlna.xanalog.gate2)
 
 * run until cal_fail rises, then 100 ns more
 * With no tone the RF nodes carry only the switching edges, so a step of 50 ps serves. A search that
@@ -88,6 +89,17 @@ let end_code = (code0_end gt half) + 2 * (code1_end gt half) + 4 * (code2_end gt
 echo "end_code = $&end_code"
 echo "done_peak_v = $&done_peak"
 
+* the band's tank at the switches: code 0 at the bank's gates and the ring gate at the upper band's
+* level, as the drivers apply the band pin and the stored code
+meas tran ring_end find v(xlna.xanalog.ring_gate) at=$&t_end
+meas tran gate0_end find v(xlna.xanalog.gate0) at=$&t_end
+meas tran gate1_end find v(xlna.xanalog.gate1) at=$&t_end
+meas tran gate2_end find v(xlna.xanalog.gate2) at=$&t_end
+let gate_code = (gate0_end gt half) + 2 * (gate1_end gt half) + 4 * (gate2_end gt half)
+echo "ring_gate_v = $&ring_end"
+echo "gate_code = $&gate_code"
+let applied = (ring_end gt half) * (gate_code eq 0)
+
 * no strobe, sample, exchange or check step in the 100 ns after cal_fail
 let t_quiet = t_fail + 1n
 meas tran strobe_after max v(xlna.xanalog.strobe) from=$&t_quiet to=$&t_end
@@ -101,7 +113,7 @@ echo "check_b_low_v = $&check_low"
 let quiet = (strobe_after lt half) * (sample_after lt half) * (swap_after lt half) * (check_low gt half)
 
 * figure of the sequence
-let failed = (fail_end gt half) * (done_peak lt half) * (end_code eq 0) * quiet
+let failed = (fail_end gt half) * (done_peak lt half) * (end_code eq 0) * applied * quiet
 echo "no_tone_failed = $&failed"
 let points = length(time)
 echo "tran_points = $&points"

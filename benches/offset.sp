@@ -6,7 +6,10 @@ Compare path offset, polarity, resolve time and hold droop
 .param step_mv=1.5
 .param droop_ns=60
 .param band=1
-.options method=gear reltol=1e-4
+* Gear at the default reltol of 1e-3 read the thresholds of two mismatch samples at tt within
+* 0.02 mV of reltol 1e-4, in 43% less CPU time, but the resolve time 0.2 ns early. The model bench,
+* which takes the resolve time, runs this deck at reltol 1e-4.
+.options method=gear
 
 * start the operating point from the rails
 * From all nodes at zero, the HBTs' self-heating gave NaN at the first iteration for one mismatch

@@ -36,7 +36,7 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Low-voltage devices on the 2.5 V rail.** At ff with best-case passives, 85 C and 2.625 V, the bias's sg13_lv PMOS mirror reached 1.27 and 1.29 V source-drain, the detector's PMOS mirror 1.23 V, and the detector's sg13_lv NMOS cascode had its drain at 2.17 V. The detector's cascode and mirror are now sg13_hv. An all-sg13_hv bias mirror failed its operating point at ss_cold in the detector and sparams benches, so the bias keeps its sg13_lv mirror with sg13_hv cascodes under the outputs, which hold every sg13_lv drain 0.53 to 0.63 V below vdd. The startup bench now prints the largest DC terminal pair of every sg13_lv device in the IP, settled and after a second start-up with every gate and logic line flipped, and the lv_dc row holds it at 1.2 V at 2.625 V. A pair whose two terminals lie within the vdd_lo supply is bounded by that supply, which the specification sets at 1.14 to 1.26 V for the compare path, drivers and switches, so such pairs are printed apart as lv_rail_pair_v (1.26 V at ff_cold, inside the kit's 1.6 V limit for every sg13_lv pair) and only pairs with a terminal outside vdd_lo are held at 1.2 V. The first classification, by terminals within 10 mV of a rail, read 1.227 V at ff_cold on the comparator's side select, whose inner stack node floats 30 mV under vdd_lo. With the supply rule the largest pair is 0.82 V, on the bias mirror at ff_cold (startup bench, four corners, `--at vdd=2.625`). The kit's sg13_hv model cards give 1.6 V for drain-bulk and source-bulk, which hv devices here exceed (the cascode base pull-down xmcasoff among them). The process specification measures the thick-oxide devices at 3.3 V drain-source with the bulk at the source, so that figure was not taken as binding, and nothing was changed for it.
 
-**Slope margin.** The slope was raised to 25 mV/dB or more at every corner, so that a mismatch sigma of about 5% of the slope still leaves the specification's 20 mV/dB. The tap went from 32 to 80 fF, the rectifier to one full PTAT unit over 750 ohm, and the output mirror to 6.5 in the lower band and 18.5 in the upper. A copy of the rectifier's rest current is fed into the node behind the upper band's extra output fingers, which keeps det at 0.67 V at rest and 0.53 V at the tone at ss_hot, so the output stays in saturation. Without it, a scratch run of an earlier cut over 16 mismatch seeds lost up to 30% of the slope, because the kit gives every npn13G2 a 10% area mismatch whatever its Nx. The detector's rest current rose from about 155 to 447 uA at tt. The slope now reads 28.7 mV/dB at ss_hot (upper band), 40.8 at ss_cold, 51.2 at tt and 72.9 at ff_cold at the least, with det_vce_min 0.744 V or more (detector bench, each corner). det settles within 1.05 mV of its final level two cycles after a code step at ff_cold, against 0.81 mV before, which is 0.013 dB at that corner's slope.
+**Slope margin.** The slope was raised to 25 mV/dB or more at every corner, so that a mismatch sigma of about 5% of the slope still leaves the specification's 20 mV/dB. The tap went from 32 to 80 fF, the rectifier to one full PTAT unit over 750 ohm, and the output mirror to 6.5 in the lower band and 18.5 in the upper. A copy of the rectifier's rest current is fed into the node behind the upper band's extra output fingers, which keeps det at 0.67 V at rest and 0.53 V at the tone at ss_hot, so the output stays in saturation. Without it, a scratch run of an earlier cut over 16 mismatch seeds lost up to 30% of the slope, because the kit gives every npn13G2 a 10% area mismatch whatever its Nx. The detector's rest current rose from about 155 to 447 uA at tt. The slope now reads 28.7 mV/dB at ss_hot (upper band), 40.8 at ss_cold, 51.2 at tt and 72.9 at ff_cold at the least, with det_vce_min 0.744 V or more (detector bench, each corner). det settled within 1.05 mV of its final level two cycles after a code step at ff_cold, against 0.81 mV before. With the first strobe now 1.5 cycles after the code step, the detector bench reads the settling error 6 ns after each step: 3.50 mV at ff_cold, 0.048 dB at that corner's least slope, and 1.93 mV at ss_hot, 0.067 dB (detector bench, the clean-clone CI run of commit 03c7ebd).
 
 **Detector bench read with gear and no pre-warp.** The bench integrated with gear at a fixed step, which answers about 2% high in frequency. It now runs trapezoidal integration at a fixed step of a 20th of the 28 GHz period with each band's source pre-warped. Gear at the same step damps the tank and read the upper band's slope 7% low. A 25th of the period read 28.733 against 28.731 mV/dB at ss_hot. The bench's settled reads come 12 ns after each step instead of 16, and a corner costs 298 to 421 CPU seconds against 447 to 825 before (`signoff sim signoff/lna.toml detector`, each corner, this machine).
 
@@ -54,11 +54,11 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Decision captured at the edge that acted on it.** better reached the best-code flops with no register, so a decision that resolved at the edge could load some bits of best and not others. The search's first registered cut captured better in a falling-edge flop in the middle of each strobe, which rose at a rising edge, acted on it at the next rising edge, and drove strobe, swap, sample, check and reset_x each from its own flop. The co-simulation delays the search's outputs by 0.95 ns, at or above the routed strobe delay at the slow corner, and the offset bench changes its lines 0.95 ns after each edge and reads each decision 50 ps before the falling edge. That left the comparator about 1 ns, which failed at ss_cold (next entry).
 
-**Comparator out of time at ss_cold.** The clean-clone CI run of commit 30aec5c failed two rows at ss_cold. In the lower band at 60 pH the search kept code 0 while code 1 was 0.55 dB better (cal_error 0.5537 dB), although x lay 20.6 mV below hold at both strobes of code 1 (calibrate bench with `--at record=1`). The model bench stopped, because its offset deck at ss_cold found no better decision in either ramp: better read 0.01 to 0.40 V at the capture over plus and minus 7.5 mV, and the offset read -6.8 mV with no mismatch. At ss_cold the StrongARM with its 0.5 um latch and its side select of two PMOS in series does not bring better up within the 1.05 ns between strobe's arrival and the falling edge, even for 20 mV at x. strobe and check now come from falling-edge flops. strobe rises at the falling edge in the cycle before each strobe slot and falls at the falling edge that captures its decision, so the comparator has a whole period less strobe's routed delay, 3.1 ns at 250 MHz. The first strobe then comes 1.5 cycles (6 ns) after the code changes instead of 2, and the detector bench reads its settling error there. check rises half a cycle into each check slot, a period before the check's first strobe as before, and falls at the capture of its second decision, so no line moves after done or cal_fail. The same ss_cold run then took code 1 (cal_error 0 dB, 442.97 CPU seconds), and 29 offset samples at ss_cold read a sigma of 0.77 mV and a take threshold of -1.46 mV mean and 0.84 mV sigma, with resolve times up to 2.0 ns (`signoff sim signoff/lna.toml offset --corner ss_cold`, this machine). The model bench at ss_cold read an offset of -0.37 mV with no mismatch, no clipped ramp and a gain error of 0.045 dB (`signoff sim signoff/lna.toml model --corner ss_cold`, 575.5 CPU seconds). Its sample 5 failed its operating point with NaN at the first iteration, as in the entry on NaN below, and ss_cold is not one of the take threshold row's corners.
+**Comparator out of time at ss_cold.** The clean-clone CI run of commit 30aec5c failed two rows at ss_cold. In the lower band at 60 pH the search kept code 0 while code 1 was 0.55 dB better (cal_error 0.5537 dB), although x lay 20.6 mV below hold at both strobes of code 1 (calibrate bench with `--at record=1`). The model bench stopped, because its offset deck at ss_cold found no better decision in either ramp: better read 0.01 to 0.40 V at the capture over plus and minus 7.5 mV, and the offset read -6.8 mV with no mismatch. At ss_cold the StrongARM with its 0.5 um latch and its side select of two PMOS in series does not bring better up within the 1.05 ns between strobe's arrival and the falling edge, even for 20 mV at x. strobe and check now come from falling-edge flops. strobe rises at the falling edge in the cycle before each strobe slot and falls at the falling edge that captures its decision, so the comparator has a whole period less strobe's routed delay, 3.1 ns at 250 MHz. The first strobe then comes 1.5 cycles (6 ns) after the code changes instead of 2, and the detector bench reads its settling error there. check rises half a cycle into each check slot, a period before the check's first strobe as before, and falls at the capture of its second decision, so no line moves after done or cal_fail. The same ss_cold run then took code 1 (cal_error 0 dB, 442.97 CPU seconds). In the clean-clone CI run of commit 03c7ebd, with the reset switches of the next entry, the take threshold read -1.93 mV mean and 0.80 mV sigma at tt (|mean| + 3 sigma 4.34 mV) and -1.90 mV and 0.91 mV at ss_hot (4.63 mV), the offset sigma 1.17 mV at tt and 1.15 mV at ss_hot, and the slowest decision resolved 1.75 ns after strobe at tt and 1.93 ns at ss_hot (offset bench, 30 samples at each corner). Before the reset switches were widened, 29 offset samples at ss_cold read a sigma of 0.77 mV and a take threshold of -1.46 mV mean and 0.84 mV sigma, with resolve times up to 2.0 ns (`signoff sim signoff/lna.toml offset --corner ss_cold`, this machine). Its sample 5 failed its operating point with NaN at the first iteration, as in the entry on NaN below, and ss_cold is not one of the take threshold row's corners. The model bench at ss_cold read an offset of -0.37 mV with no mismatch, no clipped ramp and a gain error of 0.045 dB (`signoff sim signoff/lna.toml model --corner ss_cold`, 575.5 CPU seconds).
 
 **Offset from the reset at ss_cold.** In the clean-clone CI run of commit 9677c49 the upper band at ss_cold and 60 pH kept code 0 while code 1 was 0.28 dB better (cal_error 0.2786 dB, inside the 0.5 dB limit). A copy of that run's search deck that saved the compare path showed x 13.8 mV below hold at both strobes of code 1, but inp - inn at the StrongARM read -3 and -114 mV where the preamplifier's gain of 3.5 gives +48 and -48 mV: about -60 mV of offset, 17 mV referred to x, carried from the reset. The run releases rst_n 3 ns after the tone starts, so det falls about 0.2 V during the two reset cycles, as it also moves at a band change. The 1 um reset switches at x and hold left x 1.5 mV from vref when the reset ended, and the 0.5 um PMOS that set inp and inn to vbias (about 0.66 V at ss_cold, little overdrive) could not follow the preamplifier's swing. The reset switches went to 4 um and the offset storage switches to 2 um. The same deck then read x within 0.05 mV of hold and inp - inn within 2.7 mV at the end of the reset, about -8 mV at the StrongARM (2.3 mV referred to x) at code 1, and took code 1, the best code. The offset bench holds det still through its reset, so it does not see this. A copy of the offset bench with det falling 0.2 V during the first reset read thresholds of -7 to -10 mV at ss_cold, most of it det still settling after the reference read during the reset, so that change was not kept. The calibrate runs, which start the tone and the reset together, hold this effect through cal_error.
 
-**Tone check.** Without a tone every code ties, and the search stored code 0 as calibrated. After code 7 the search now lowers x by a switched 3 um MIM (16.2 mV at tt, 15.4 mV at ss_hot, offset bench check_step_mv) and compares x at code 7, and then at code 0 when code 7 is within the step, with the held best level. The tone is present when an end falls short of the best by more than the step. hold carries the same MIM to vdd_lo, so both inputs keep equal capacitance. The step lies above the take threshold's |mean| + 3 sigma at both corners and below the 2 dB or more by which the worse end of the bank falls short of the best code (about 50 mV at 25 mV/dB). A search takes 52 cycles from rst_n when code 7 is short and 57 when code 0 is checked too. On transistors at tt with no tone the search raised cal_fail after 57 cycles with done low and code 0, and every compare-path line stayed still for the next 100 ns (no_tone bench). Around the model, an offset above the step (plus or minus 20 mV with a 16 mV step) reads no tone as a tone, and the logic bench keeps that case to show the limit.
+**Tone check.** Without a tone every code ties, and the search stored code 0 as calibrated. After code 7 the search now lowers x by a switched 3 um MIM (a mean of 16.8 mV at tt and 16.2 mV at ss_hot over 30 samples, read a period after check rises as the search strobes, offset bench check_step_mv in the clean-clone CI run of commit 03c7ebd) and compares x at code 7, and then at code 0 when code 7 is within the step, with the held best level. The tone is present when an end falls short of the best by more than the step. hold carries the same MIM to vdd_lo, so both inputs keep equal capacitance. The step lies above the take threshold's |mean| + 3 sigma at both corners and below the 2 dB or more by which the worse end of the bank falls short of the best code (about 50 mV at 25 mV/dB). A search takes 52 cycles from rst_n when code 7 is short and 57 when code 0 is checked too. On transistors at tt with no tone the search raised cal_fail after 57 cycles with done low and code 0, and every compare-path line stayed still for the next 100 ns (no_tone bench). Around the model, an offset above the step (plus or minus 20 mV with a 16 mV step) reads no tone as a tone, and the logic bench keeps that case to show the limit.
 
 **Operating point lost to NaN.** One mismatch sample of the offset bench at tt failed its operating point. Every node was NaN after the first iteration, from the HBTs' self-heating evaluated at zero bias, and gmin and source stepping then failed. The offset, calibrate and codes decks now set the supplies as the starting guess of the operating point (.nodeset), which solved that sample and gave the same offset as skipping the first iteration.
 
@@ -90,6 +90,14 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **A 16th of the period.** With the tone check a search runs 52 or 57 cycles instead of 48, so the search deck now stops 2.2 ns after done rises (ngspice's stop when, then resume) and steps at a 16th of the carrier period with the source pre-warped. At tt against a 20th it chose the same code 3 in the upper band, read 13.297 against 13.304 dB at rf_out, took 96,477 against 120,470 points and 325 against 411 CPU seconds. The lower band at a 16th read 0.0099 dB from its sp gain (calibrate bench, tt, 30 pH, `--at period_points=16`). The modes deck steps at a 16th as well.
 
+**Whole run over its CPU limit.** The clean-clone CI run of commit 03c7ebd printed 22,354 CPU seconds for the rows of signoff/lna.toml alone, against a limit of 11,500 for the whole run with its faults: 25 calibrate runs 11,928 (376 to 846 s each), model 2,706, offset 2,678 (60 samples), stress 1,567, detector 1,413 and modes 1,285. Alone on this machine the tt calibrate run of the upper band at 30 pH then took 240.4 CPU seconds, less than the least of those 25, and eight copies of one deck run at once took the same CPU time as one, so much of that sum came from other load on the machine during that run, which was not recorded. The rest came from the new rows (offset samples at two corners, the stress bench's power search) and the inverted ring line's fault, which reran the model bench at every corner. A profile of the calibrate run (perf, 40 ns of the tt search) put 73% of the time in loading the matrix, most of it in the PSP model's evaluation, and 17% in factoring it, at 3.3 Newton iterations a time point. These were changed, each checked on one bench at one corner on this machine:
+- The search and modes decks step at a 12th of the carrier period with the source pre-warped. The tt calibrate run of the upper band at 30 pH took 190.8 against 240.4 CPU seconds, chose the same code after the same 52.0 cycles, and read 13.306 dB at rf_out against 13.272 dB, 0.031 dB from the sp gain; the lower band at 60 pH read 0.019 dB from its sp gain (calibrate bench, tt, `--at period_points=12`). A 10th took 192.2 CPU seconds, since the longer steps took more iterations, and was not kept. The modes bench at tt, with both tones pre-warped, met its three rows in 554.8 CPU seconds.
+- The detector bench steps at a 12th of the 28 GHz period: 120.9 against 180.6 CPU seconds at ss_hot with the same slope (see the bench's comment).
+- The stress bench runs at the default reltol of 1e-3: 139.6 against 201.9 CPU seconds at ss_hot, the worst peak 0.2 mV lower.
+- The offset bench runs gear at the default reltol: 14.1 against 24.4 CPU seconds a sample, with the thresholds of two samples at tt within 0.02 mV. The resolve time read 0.2 ns early there, so the model bench runs its offset deck at 1e-4.
+- The inverted ring line's fault is aimed at the no-tone row (see the entry on the model's fault).
+The default reltol did not speed the detector bench (176.1 against 180.6 s) or the startup bench (42.5 against 41.2 s), and neither was changed. KLU failed the calibrate deck's operating point on a singular matrix at a PSP noise node. A looser reltol in the calibrate deck saved 8% at 2e-3, a tolerance of 2.4 mV on vdd_lo, and was not used.
+
 **Band change read before the output delay.** With the search's outputs delayed by 0.95 ns the modes deck read done 1 ns after the band pin moved, before done had fallen, and band_change read 0 (modes bench, tt). done is now read 2 ns after the pin.
 
 **Stress search lost between runs.** The first cut of the stress bench's power search kept its state in vectors, which destroy removes with each run's plot, so every run after the first read band 0 code 0 with no power. The state is now kept in shell variables. The worst state at -20 dBm is raised by secant steps to 1.2 V. At tt that is the lower band at code 2, which reaches 1.2 V at -13.25 dBm (stress bench, tt).
@@ -104,7 +112,7 @@ These notes keep each design failure met while the IP was built, with its cause 
 
 **Comparator time in the flow's budget.** With strobe raised at the rising edge, the offset bench's resolve time at the decision nearest the threshold read 1.14 to 2.04 ns at tt and 1.48 to 2.07 ns at ss_hot over 30 samples, more than the 0.8 ns that the constraints gave and the about 1 ns that the routed block left. With strobe raised at the falling edge the constraints give 1.8 ns and the routed block about 3.1 ns, and at ss_cold the slowest of 30 samples resolved in 2.0 ns. A decision still unresolved at the capture, one nearer the threshold than any of these, reads as not better, and the offset bench runs with the routed delay, so the take threshold row counts it. The model's decision time is the offset bench's resolve time from strobe at the comparator, while the model's strobe has no delay, so the model gives its comparator up to 1 ns more than the transistors have.
 
-**A model fault that stopped the bench.** The first model fault tried was a side select that read the latch outputs the wrong way round (ip/comparator.spice), which inverts every decision. The model bench stopped on it before printing any figure, because its offset deck found 8 polarity errors (`signoff sim signoff/lna.toml model --corner tt` on the patched copy). That is a refusal, not a figure of the model moving, so the planted fault is now a slip at the top level that feeds the ring driver from the logic's true ring line instead of its inverse. The model's blocks are driven by their own decks and do not see it. On the patched copy at tt the transistors' calibration of the upper band ran on the open ring and read 17.74 dB at 28 GHz against the model's 13.26 dB, so model.gain_error_db read 4.48 dB against its limit of 1 dB (same command, 317 CPU seconds).
+**A model fault that stopped the bench.** The first model fault tried was a side select that read the latch outputs the wrong way round (ip/comparator.spice), which inverts every decision. The model bench stopped on it before printing any figure, because its offset deck found 8 polarity errors (`signoff sim signoff/lna.toml model --corner tt` on the patched copy). That is a refusal, not a figure of the model moving, so the planted fault is now a slip at the top level that feeds the ring driver from the logic's true ring line instead of its inverse. The model's blocks are driven by their own decks and do not see it. On the patched copy at tt the transistors' calibration of the upper band ran on the open ring and read 17.74 dB at 28 GHz against the model's 13.26 dB, so model.gain_error_db read 4.48 dB against its limit of 1 dB (same command, 317 CPU seconds). That check reran the model bench at every corner, about 1,000 CPU seconds a CI run. The no-tone bench now also reads the bank's gates and the ring gate after its search, where code 0 and the band pin's tank must be applied, and the fault is aimed at the no-tone row: on the patched copy the ring gate read 0.07 uV against 1.2 V on the clean one, and no_tone_failed read 0 (`signoff sim signoff/lna.toml no_tone --corner tt`, 22.4 CPU seconds).
 
 **A test model that never took codes 1 and 2.** The search smoke test's compare model computed the difference of trial and peak as unsigned, so every code below the peak read about -9e18. Codes 1 and 2 were never taken, and the old test passed by chance. The difference is now signed.
 
