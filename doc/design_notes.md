@@ -120,6 +120,14 @@ The default reltol did not speed the detector bench (176.1 against 180.6 s) or t
 
 ## Records outside CI
 
+**Detector slope with mismatch.** `make detector-mismatch` on commit 8b1d9ba (ss_hot, 30 fixed seeds, the drawn blocks extracted) read the upper band's slope at a mean of 27.87 mV/dB with a sigma of 1.81 (6.5% of the mean) and a least sample of 23.72, and the lower band's at 29.49 with a sigma of 1.87 and a least sample of 25.00, against 28.73 and 30.57 without mismatch. The mean less three sigma is 22.4 mV/dB in the upper band, above the specification's 20. The least det_vce_min was 0.734 V and the largest settling error 6 ns after a code step 2.18 mV. The 30 samples printed 3,070 CPU seconds (82 to 124 each) and took 10.2 minutes of wall time on 8 cores beside the two records below.
+
+**Calibration with mismatch at ss_hot.** `make calibrate-mismatch CORNER=ss_hot` on commit 8b1d9ba (upper band, 30 pH, five fixed seeds, the drawn blocks extracted) chose code 1, the best code, for every seed, so cal_error was 0 dB for each of the five, with no miss. The calibrated gain at rf_out was 11.15, 11.29, 11.01, 10.80 and 11.21 dB (11.28 dB without mismatch), code 2 lay 0.06 to 0.10 dB and code 0 0.28 dB under code 1 in each, and each run took 154 to 162 CPU seconds.
+
+**Calibration at the slowest clock, hot.** `make calibrate CORNER=ss_hot CLOCK=100meg` on commit 8b1d9ba (upper band, 30 pH), where the hold capacitor droops most, reached done 51.3 cycles after rst_n, chose code 1, the best code (cal_error 0 dB), and read 11.28 dB at rf_out, 0.079 dB from the chosen code's sp gain, the same as at 249.7 MHz. It took 174,960 points and 334 CPU seconds, cal_fail stayed low, and its logs hold no time-step failure and no d_cosim message.
+
+The records below are earlier ones, of commit c384f8e at tt.
+
 **Calibration with mismatch.** `make calibrate-mismatch` on commit c384f8e (tt, upper band, 30 pH, five fixed seeds, the drawn blocks extracted) chose code 3, the best code, for every seed, so cal_error was 0 dB for each of the five. The best code's S21 was 12.95, 13.21, 12.64, 13.36 and 12.83 dB, and each run took 219 to 259 CPU seconds.
 
 **Calibration at the slowest clock.** An earlier cut's 100 MHz run reached done and then stopped with "Timestep too small" in the detector's HBT, after fifty d_cosim messages that XSPICE time is behind vtime. Those messages come when ngspice rejects a time step after the co-simulation has already run to its end, which Icarus cannot undo. The failing device was the square-law detector's HBT, whose collector the review found driven down to 0.18 to 0.25 V near the tone. The cause was not traced further in that detector, which has since been replaced. With the rectifier that replaced it, `make calibrate CLOCK=100meg` on commit c384f8e (tt, upper band, 30 pH) reached done 47.2 cycles after rst_n, chose code 3, the best code, with 13.30 dB at rf_out against 13.28 dB in sp, in 272,420 points and 542 CPU seconds, and its log holds no time-step failure and no d_cosim message. The VBIC warning at the first operating point stays, as in every run.
