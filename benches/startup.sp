@@ -207,7 +207,11 @@ foreach state 1 2
   else
     * flip every logic line and repeat the start-up into the other state
     * A second start-up, not an operating point, sets the other state, because the operating point with
-    * every line flipped failed at ss_cold and 2.375 V.
+    * every line flipped failed at ss_cold and 2.375 V. reset first drops the settled run's solution,
+    * so the second start-up's operating point begins as the first one's did, from the .nodeset guess:
+    * begun from the settled solution, it failed gmin and source stepping at ss_hot and 2.625 V with the
+    * planted short cascode resistor.
+    reset
     foreach line code0 code1 code2 ring strobe reset sample_b swap_b
       alter elogic_$line gain = 0
     end

@@ -3,8 +3,9 @@ RF core switch stress at a -20 dBm tone
 .param band=1 lret=30p
 .include $ROOT/ip/rf_core.spice
 * Trapezoidal integration runs in about two thirds of gear's time here, and its peaks read within
-* 1% of gear's (ff_cold, lower band, codes 3 and 5). The default reltol of 1e-3 against 1e-4 read the
-* worst peak 0.2 mV lower and the input at 1.2 V 0.02 dB higher, in 31% less CPU time (ss_hot).
+* 1% of gear's (ff_cold, lower band, codes 3 and 5). The default reltol of 1e-3 took 31% less CPU time
+* at ss_hot, but at tt it stopped 6 ns in on a time step too small in the detector's HBT, so 1e-4 stays.
+.options reltol=1e-4
 
 * supplies through 0.1 ohm
 vdd vdd_src 0 {vdd}

@@ -220,7 +220,7 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - R38
      - The CPU and wall-time budgets did not close with the third band.
      - moderate
-     - Every run prints its CPU seconds and points, the calibrate, modes and detector runs step at a 12th of the carrier period, the stress and offset benches run at the default reltol, a calibrate run stops 2.2 ns after done, and the inverted ring line's fault reruns the no-tone bench instead of the model bench at every corner. The third band's budget is rebased on the whole run recorded in the design notes.
+     - Every run prints its CPU seconds and points, the calibrate, modes and detector runs step at a 12th of the carrier period, the offset bench runs at the default reltol, a calibrate run stops 2.2 ns after done, and the inverted ring line's fault reruns the no-tone bench instead of the model bench at every corner. The third band's budget is rebased on the whole run recorded in the design notes.
      - cpu_s of every run; the whole run in the design notes
    * - Minor
      - The detector bench integrated with gear at a fixed step and no pre-warp, the 100 MHz clock was shown at tt only while the hold droops most when hot, and every bench feeds the supplies through 0.1 ohm with no package inductance.

@@ -93,10 +93,12 @@ These notes keep each design failure met while the IP was built, with its cause 
 **Whole run over its CPU limit.** The clean-clone CI run of commit 03c7ebd printed 22,354 CPU seconds for the rows of signoff/lna.toml alone, against a limit of 11,500 for the whole run with its faults: 25 calibrate runs 11,928 (376 to 846 s each), model 2,706, offset 2,678 (60 samples), stress 1,567, detector 1,413 and modes 1,285. Alone on this machine the tt calibrate run of the upper band at 30 pH then took 240.4 CPU seconds, less than the least of those 25, and eight copies of one deck run at once took the same CPU time as one, so much of that sum came from other load on the machine during that run, which was not recorded. The rest came from the new rows (offset samples at two corners, the stress bench's power search) and the inverted ring line's fault, which reran the model bench at every corner. A profile of the calibrate run (perf, 40 ns of the tt search) put 73% of the time in loading the matrix, most of it in the PSP model's evaluation, and 17% in factoring it, at 3.3 Newton iterations a time point. These were changed, each checked on one bench at one corner on this machine:
 - The search and modes decks step at a 12th of the carrier period with the source pre-warped. The tt calibrate run of the upper band at 30 pH took 190.8 against 240.4 CPU seconds, chose the same code after the same 52.0 cycles, and read 13.306 dB at rf_out against 13.272 dB, 0.031 dB from the sp gain; the lower band at 60 pH read 0.019 dB from its sp gain (calibrate bench, tt, `--at period_points=12`). A 10th took 192.2 CPU seconds, since the longer steps took more iterations, and was not kept. The modes bench at tt, with both tones pre-warped, met its three rows in 554.8 CPU seconds.
 - The detector bench steps at a 12th of the 28 GHz period: 120.9 against 180.6 CPU seconds at ss_hot with the same slope (see the bench's comment).
-- The stress bench runs at the default reltol of 1e-3: 139.6 against 201.9 CPU seconds at ss_hot, the worst peak 0.2 mV lower.
+- The stress bench ran at the default reltol of 1e-3: 139.6 against 201.9 CPU seconds at ss_hot, the worst peak 0.2 mV lower. In the clean-clone CI run of commit 8bb1476 it then stopped at tt, 6 ns into its first run, on a time step too small (1.96e-24 s) in the detector's HBT, and the lv_stress row gave no value there. The bench is back at 1e-4, and at tt it then read 0.825 V (`signoff sim signoff/lna.toml stress --corner tt`).
 - The offset bench runs gear at the default reltol: 14.1 against 24.4 CPU seconds a sample, with the thresholds of two samples at tt within 0.02 mV. The resolve time read 0.2 ns early there, so the model bench runs its offset deck at 1e-4.
 - The inverted ring line's fault is aimed at the no-tone row (see the entry on the model's fault).
 The default reltol did not speed the detector bench (176.1 against 180.6 s) or the startup bench (42.5 against 41.2 s), and neither was changed. KLU failed the calibrate deck's operating point on a singular matrix at a PSP noise node. A looser reltol in the calibrate deck saved 8% at 2e-3, a tolerance of 2.4 mV on vdd_lo, and was not used.
+
+**Second start-up begun from the settled solution.** In the clean-clone CI run of commit 8bb1476 the copy with the short cascode base resistor read vce_max 1.65 to 1.68 V at every corner, but at ss_hot and 2.625 V the startup bench's second start-up, into the state with every line flipped, failed its operating point (gmin and source stepping failed, then "Transient op failed, timestep too small"). signoff counts a row with a failed run as not measured, so the fault was not caught. The first start-up solved from the .nodeset guess of the entry "Planted fault not caught at ss_hot", while the second began from the settled run's last solution at full supplies. The bench now resets the circuit before the second start-up, so both begin alike. The patched copy then read vce_max 1.679 V at ss_hot, a miss, and the clean bench read the same lv_dc (0.766905 V, xcore.xbias.xmp1 drain-source, in both states) and vce_max (1.3879 V) as in that CI run (`signoff sim signoff/lna.toml startup --corner ss_hot --at vdd=2.625`, 17 to 22 CPU seconds each).
 
 **Band change read before the output delay.** With the search's outputs delayed by 0.95 ns the modes deck read done 1 ns after the band pin moved, before done had fallen, and band_change read 0 (modes bench, tt). done is now read 2 ns after the pin.
 
