@@ -37,42 +37,47 @@ coarse-band-lna is a self-calibrating, band-switched low-noise amplifier for the
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/lna.toml` in CI on a clean clone of commit 908995d (2026-12-23), which ended SIGNOFF PASS with every row met at every corner and signoff/pending empty. The cascode pair, the ring switch and the capacitor bank are simulated from their extracted layout (capacitance only), and the bias, detector, compare path and drivers from their schematics. A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
+The figures below come from one whole `signoff run signoff/lna.toml` in CI on a clean clone of commit 678e826 (2026-12-24, `.ci/run` with an empty HOME on an 8-core machine), which ended SIGNOFF PASS with every row met at every corner, its three planted faults caught and signoff/pending empty. The cascode pair, the ring switch and the capacitor bank are simulated from their extracted layout (capacitance only), and the bias, detector, compare path and drivers from their schematics. A figure is the worst over the four corners (tt, ss_cold at 2.375 V and -20 C, ss_hot at 2.375 V and 85 C, ff_cold at 2.625 V and -20 C) unless the row is judged at tt only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Calibrated gain at 28 GHz, tt (main_tt) | at least 8 dB | 13.31 dB | tt, 30 pH | met |
-| Calibrated gain, both bands (cal_gain) | at least 8 dB | 11.23 dB | ss_hot, upper band | met |
-| Cycles from rst_n to done (cal_cycles) | at most 100 | 47.8 | every run | met |
-| Calibration error, lret 0 and 60 pH (cal_error) | at most 0.5 dB | 0.025 dB | tt, lower band, 60 pH | met |
-| Supply current after calibration (supply) | at most 10 mA | 6.55 mA | tt | met |
+| Calibrated gain, both bands (cal_gain) | at least 8 dB | 11.28 dB | ss_hot, upper band | met |
+| Cycles from rst_n to done (cal_cycles) | at most 100 | 52.0 | every run | met |
+| Calibration error, lret 0 and 60 pH (cal_error) | at most 0.5 dB | 0.009 dB | tt, upper band, 0 pH | met |
+| Supply current after calibration (supply) | at most 10 mA | 6.78 mA | tt | met |
 | Noise figure (nf) | at most 5.5 dB | 3.59 dB | ss_hot | met |
-| Input reflection (s11) | at most -6 dB | -9.04 dB | ss_hot | met |
-| Stability factor (k_min) | at least 1 | 3.46 | ss_cold | met |
-| Switch stress at -20 dBm (lv_stress) | at most 1.2 V | 0.979 V | ff_cold | met |
+| Input reflection (s11) | at most -6 dB | -8.92 dB | ss_hot | met |
+| Stability factor (k_min) | at least 1 | 3.95 | ss_cold | met |
+| Switch stress at -20 dBm (lv_stress) | at most 1.2 V | 0.974 V | ff_cold | met |
 | Start-up time (startup) | at most 1000 ns | 202 ns | ss_hot | met |
 | Largest HBT Vce at 2.625 V (vce_max) | at most 1.5 V | 1.39 V | ss_hot | met |
-| Detector slope (slope) | at least 20 mV/dB | 21.3 mV/dB | ss_hot, upper band | met |
-| Offset sigma, 30 samples (offset) | at most 6 mV | 1.06 mV | tt | met |
-| Model's calibrated gain against the transistors' at 28 GHz (model_gain) | at most 1 dB | 0.085 dB | ss_cold, model | met |
-| Input P1dB at 28 GHz (p1db, stretch) | at least -20 dBm | -14.0 dBm | ss_cold, model | met |
+| Detector slope (slope) | at least 20 mV/dB | 28.7 mV/dB | ss_hot, upper band | met |
+| Offset sigma, 30 samples (offset) | at most 6 mV | 1.17 mV | tt | met |
+| Model's calibrated gain against the transistors' at 28 GHz (model_gain) | at most 1 dB | 0.083 dB | ss_hot, model | met |
+| Input P1dB at 28 GHz (p1db, stretch) | at least -20 dBm | -13.8 dBm | ss_cold, model | met |
 | Failed checks of the search bench around the model (logic_bench) | 0 | 0 | Icarus | met |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | Icarus, RTL and a Yosys netlist | met |
 | Routing and DRC violations of the search (flow_violations) | 0 | 0 | stock OpenROAD flow | met |
-| Setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 0.035 ns, 0.145 ns | slow, fast | met |
+| Setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 0.125 ns, 0.137 ns | slow, fast | met |
 
 The project's own rows in the same run:
 
 | Row | Bound | Worst | Status |
 |---|---|---|---|
-| Best code at the band tone, both bands, lret 0, 30 and 60 pH (best_code) | 1 to 6 | 1 (ss_cold, ss_hot) and 6 (ff_cold) | met |
-| Gain at rf_out against the sp gain of the chosen code (gain_agreement) | at most 0.2 dB | 0.108 dB (ss_hot) | met |
-| Calibration error of the search from zero supplies (power_up_error) | at most 0.5 dB | 0 dB (tt) | met |
-| Least detector HBT Vce at the tone plus 6 dB (det_vce_min) | at least 0.6 V | 0.710 V (ss_hot) | met |
+| Best code at the band tone, both bands, lret 0, 30 and 60 pH (best_code) | 1 to 6 | 1 (ss_cold, ss_hot) and 5 (ff_cold) | met |
+| Gain at rf_out against the sp gain of the chosen code (gain_agreement) | at most 0.2 dB | 0.079 dB (ss_hot) | met |
+| Calibration error of the search from zero supplies (power_up_error) | at most 0.5 dB | 0.034 dB (tt) | met |
+| Least detector HBT Vce at the tone plus 6 dB (det_vce_min) | at least 0.6 V | 0.744 V (ss_hot) | met |
+| Detector slope with margin (slope_margin) | at least 25 mV/dB | 28.7 mV/dB (ss_hot) | met |
+| Take threshold, mean plus and minus 3 sigma of 30 samples at tt and ss_hot (take_threshold) | within 10 mV | -4.67 mV (ss_hot) | met |
+| Largest sg13_lv terminal pair outside vdd_lo at 2.625 V (lv_dc) | at most 1.2 V | 0.820 V (ff_cold) | met |
+| Routed clock-to-output of strobe, slow corner (strobe_delay) | at most 0.95 ns | 0.875 ns | met |
 | Start time within the reset wait (reset_wait) | at most 250 ns | 202 ns (ss_hot) | met |
 | Band change mid-search, distinct band codes, band return (modes) | met | met at tt | met |
+| Search without a tone ends in cal_fail (no_tone) | met | met at tt | met |
 
-The three planted faults of signoff/lna.toml (a short cascode base resistor, a code taken on one vote, and the ring line fed from the wrong polarity at the top level) were each caught in the same run. The drawn blocks' own configurations end SIGNOFF PASS in the same CI run: the cascode pair's gain into a fixed load, the ring switch's Ron times Coff and the bank's span, each with DRC and LVS.
+The three planted faults of signoff/lna.toml were each caught in the same run: a short cascode base resistor (vce_max, 1.65 to 1.68 V at every corner), a code taken on one vote (logic_bench), and the ring line fed from the wrong polarity at the top level (no_tone, the ring gate read at the lower band's level). The drawn blocks' own configurations end SIGNOFF PASS in the same CI run: the cascode pair's gain into a fixed load, the ring switch's Ron times Coff and the bank's span, each with DRC and LVS. The whole run took 966 s of wall time and its runs printed 6,109 CPU seconds (design notes, Whole run).
 
 ## Use
 
@@ -90,7 +95,7 @@ Run the tests:
 make test
 ```
 
-`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Three records are made outside CI: `make calibrate CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch` calibrates five parts with mismatch (fixed seeds), and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). A fourth record uses the real-number model: `make model-record CORNER=tt` fits the model at one corner and writes its gain against input power at 28 GHz (power_tt.csv) and the gain of every band state from 22 to 32 GHz (frequency_tt.csv) into build/model. `make model CORNER=ss_hot` runs the model bench alone. `make flow` takes the search logic through the stock OpenROAD flow, and `make figures` makes the datasheet's plots in doc/ (matplotlib, installed from PyPI into build/venv). The datasheet is doc/datasheet.md. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
+`make bench NAME=sparams CORNER=ss_hot` runs any other bench at one corner, and `make signoff` runs every bench at every corner. Four records are made outside CI: `make calibrate CORNER=ss_hot CLOCK=100meg` calibrates at the slowest clock, `make calibrate-mismatch CORNER=ss_hot` calibrates five parts with mismatch (fixed seeds), `make detector-mismatch` runs the detector bench over 30 mismatch samples at ss_hot, and `make crossings` runs each block's shortest bench at corners that the specification does not list (crossings/lna_crossings.toml). A fifth record uses the real-number model: `make model-record CORNER=tt` fits the model at one corner and writes its gain against input power at 28 GHz (power_tt.csv) and the gain of every band state from 22 to 32 GHz (frequency_tt.csv) into build/model. `make model CORNER=ss_hot` runs the model bench alone. `make flow` takes the search logic through the stock OpenROAD flow, and `make figures` makes the datasheet's plots in doc/ (matplotlib, installed from PyPI into build/venv). The datasheet is doc/datasheet.md. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each unmet row stands with its measured worst value and its reason.
 
 ## Model
 

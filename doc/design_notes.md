@@ -150,6 +150,29 @@ The records below are earlier ones, of commit c384f8e at tt.
 
 ## Whole run
 
+The clean-clone CI run of commit 678e826 (`.ci/run` with an empty HOME on an 8-core machine, 2026-12-24, nothing else running) ended SIGNOFF PASS for signoff/lna.toml, with every row met at every corner, its three planted faults caught and signoff/pending empty, and SIGNOFF PASS for the three drawn blocks. The whole `.ci/run` took 966 s of wall time (16.1 minutes, against the 30-minute aim), of which signoff/lna.toml's rows took 892 s and its faults 48 s. The runs of signoff/lna.toml printed 6,106 CPU seconds, and those of the drawn blocks 2.8 more, 6,109 in all against the limit of 11,500:
+
+| Runs | Count | CPU s | Each | Points each |
+|---|---|---|---|---|
+| calibrate from the operating point | 24 | 3,020 | 108 to 145 | 66,194 to 66,243 (lower band), 72,593 to 72,603 (upper) |
+| calibrate from zero supplies | 1 | 311 | 311 | 135,161 |
+| model | 4 | 728 | 171 to 199 | |
+| offset (30 samples at tt and at ss_hot) | 60 | 517 | about 8.6 | |
+| stress | 4 | 508 | 115 to 139 | |
+| modes | 1 | 345 | 345 | 203,115 |
+| detector | 4 | 307 | 72 to 85 | |
+| startup (nominal and 2.625 V) | 8 | 154 | 18 to 20 | |
+| flow | 1 | 80 | 80 | |
+| sparams | 4 | 13 | 2 to 4 | |
+| no_tone | 1 | 12 | 12 | 8,022 |
+| noise | 4 | 7 | 1 to 2 | |
+| logic | 1 | 1 | 1 | |
+| faults: startup four times, no_tone once, logic once | 6 | 103 | | |
+
+Only the calibrate, modes and no-tone decks print their transient points; the others print CPU seconds alone. The run before it, of commit 8bb1476, failed the lv_stress row at tt and the short cascode resistor's fault (entries above), and printed 6,404 CPU seconds with the stress bench at the default reltol.
+
+The earlier record below is of commit 908995d.
+
 The clean-clone CI run of commit 908995d (`.ci/run` with an empty HOME on an 8-core machine, 2026-12-23) ended SIGNOFF PASS for signoff/lna.toml and for the three drawn blocks, with signoff/pending empty. The whole `.ci/run` took about 37 minutes of wall time, of which signoff/lna.toml took 2,197 s (1,667 s for its rows and 530 s for the three planted faults), while `make figures` shared the machine on one or two cores. The runs of signoff/lna.toml printed 9,898 CPU seconds: 25 calibrate runs 5,990 (196 to 320 s each), detector 1,222, model 1,091 (260 to 287 s a corner), modes 533, offset 498, stress 393, flow 101, startup 49, sparams 13 and noise 6. The faults' reruns printed 1,059 more (the model bench four times under the inverted ring line, 254 to 267 s each, and the startup bench four times), 10,957 in all. The logic bench printed no CPU time in that run; it now prints its own (about 1 s, checked against the time that the shell measures in `make test`).
 
 The earlier record below is of commit c384f8e, before the model, the logic bench and the flow.
