@@ -3,8 +3,8 @@ Coarse-band LNA calibration search
 * band tone and timing
 * From the operating point the tone is on at once and rst_n rises 3 ns later. x and hold stay at vref
 * through the reset cycles, which gives the detector about 20 ns to settle on the tone.
-* From zero supplies (power_up 1) rst_n rises exactly 300 ns after both rails reach 90%, the least wait
-* that the datasheet allows, and the tone starts 20 ns before it.
+* From zero supplies (power_up 1) rst_n rises 300 ns after both rails pass 90% of a 50 ns ramp, 5 ns
+* before the datasheet's wait from their final value ends, and the tone starts 20 ns before it.
 .param ftone = {band > 0.5 ? 28g : 25.5g}
 
 * The trapezoidal rule at a fixed step h answers a tone f as the circuit would at (2/h) tan(pi f h),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the IP was reviewed before design work by reviewers who read only the specification and the plan. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Cases C1 to C4 came from a second reading of the plan against the specification. Findings R12 to R25 came from a review of the first whole-circuit run over corners and of its netlists. Findings R26 to R38 came from a review of the signed-off two-band design and of the plan for the 37 to 40 GHz band.
+The plan of the IP was reviewed before design work by reviewers who read only the specification and the plan. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Cases C1 to C4 came from a second reading of the plan against the specification. Findings R12 to R25 came from a review of the first whole-circuit run over corners and of its netlists. Findings R26 to R38 came from a review of the signed-off two-band design and of the plan for the 37 to 40 GHz band, and R39 from a review of its operating sequence.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan of the IP was reviewed before design work by reviewers who read only th
    * - C2
      - A search started at power-good can finish before the bias has settled, so a late code wins on rising gain.
      - serious
-     - rst_n must stay low until the band tone is present and at least 300 ns after both rails reach 90%, as the datasheet states. The core settles within 210 ns at every corner on the schematic, and a row of the project's own (reset_wait) keeps the start time within 250 ns.
-     - calibrate bench from zero supplies (power_up_error row), which releases rst_n exactly 300 ns after both rails reach 90%; startup bench (reset_wait row)
+     - rst_n stays low for the wait that the datasheet's operating sequence counts from the rails' final value, and a row of the project's own (reset_wait) keeps the start time within 250 ns.
+     - calibrate bench from zero supplies (power_up_error row), which releases rst_n 300 ns after both rails pass 90% of a 50 ns ramp; startup bench (reset_wait row)
    * - C3
      - A ramp from zero supplies can start the bias by capacitive injection while the start-up branch is dead.
      - serious
@@ -222,6 +222,11 @@ The plan of the IP was reviewed before design work by reviewers who read only th
      - moderate
      - Every run prints its CPU seconds and points, the calibrate, modes and detector runs step at a 12th of the carrier period, the offset bench runs at the default reltol, a calibrate run stops 2.2 ns after done, and the inverted ring line's fault reruns the no-tone bench instead of the model bench at every corner. The third band's budget is rebased on the whole run recorded in the design notes.
      - cpu_s of every run; the whole run in the design notes
+   * - R39
+     - Fast or unequal supply ramps can overstress sg13_lv devices, and a wait from 90% starts a slow ramp's search on rising rails.
+     - serious
+     - A ramp of 10 us or longer, and the wait from the rails' final value.
+     - condition of use
    * - Minor
      - The detector bench integrated with gear at a fixed step and no pre-warp, the 100 MHz clock was shown at tt only while the hold droops most when hot, and every bench feeds the supplies through 0.1 ohm with no package inductance.
      - minor

@@ -114,4 +114,4 @@ The real-number model (model/lna_model.sv) wraps the search logic with an RF pat
 | done, code[2:0] | vdd_lo | the applied band is calibrated, applied code |
 | cal_fail | vdd_lo | the last search of the applied band found no tone; the band shows code 0 and is not searched again until rst_n |
 
-rst_n must stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached 90% of their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. The core current settles within 203 ns at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone. A search without its tone ends with cal_fail high, done low and code 0, and every compare-path line then stays still.
+Ramp vdd and vdd_lo together from zero, each at the same fraction of its final value, over 10 us or longer, with rst_n low. A faster ramp, or one rail ramped ahead of the other, can put more than 1.2 V across sg13_lv devices of the bias and the detector. rst_n must then stay low until the band tone (-35 dBm at 25.5 or 28 GHz) is present and at least 300 ns have passed since both rails reached their final value. The search needs the bias settled, because a gain that still rises during the search would favour the last codes. From a 200 ns ramp of both rails, the core current settles within 203 ns of both rails passing 90% at every corner, and the startup bench holds it within 250 ns as a row of its own (reset_wait). A change of band to a calibrated band applies its stored code at once, and a change to an uncalibrated band starts a search that needs that band's tone. A search without its tone ends with cal_fail high, done low and code 0, and every compare-path line then stays still.

@@ -41,9 +41,9 @@ The IP is delivered as transistor-level SPICE (ip/), the search as SystemVerilog
 
 ## Operating sequence
 
-1. Ramp vdd and vdd_lo with rst_n low. The bias starts by itself from zero at every corner.
+1. Ramp vdd and vdd_lo together from zero, each at the same fraction of its final value, over 10 us or longer, with rst_n low. A faster ramp, or one rail ramped ahead of the other, can put more than 1.2 V across sg13_lv devices of the bias and the detector. The bias starts by itself from zero at every corner.
 2. Apply the band tone to rf_in from 50 ohm: -35 dBm at 25.5 GHz for the lower band or at 28 GHz for the upper band.
-3. Hold rst_n low for at least 300 ns after both rails reach 90% of their final value and the tone is present. The core current settles within 250 ns at every corner, and a search started earlier would see a gain that still rises.
+3. Hold rst_n low for at least 300 ns after both rails reach their final value and the tone is present. A search started earlier would see a gain that still rises. From the startup bench's 200 ns ramp of both rails, the core current settles within 203 ns of both rails passing 90% at every corner (startup and reset_wait rows).
 4. Release rst_n with the clock running. The search steps codes 1 to 7 against a held reference, checks that the tone was present, and applies the best code. done then rises, 52 clock cycles after rst_n (208 ns at 250 MHz), or 57 when the check also reads code 0.
 5. Remove the tone. The code stays applied, and the compare path is idle.
 
@@ -94,7 +94,7 @@ From the clean-clone CI run of commit 678e826 on 2026-12-24 (`.ci/run` with an e
 | Worst hold slack at the slow and fast corners with a 5% derate (flow_hold) | at least 0 | 0.137 | 0.137 | 0.137 | ns | stock OpenROAD flow, routed |
 | Code of highest S21 at the band tone, every calibrate run: the bank reaches the resonance with a code to spare at each end (best_code) | at least 1, at most 6 | 1 | 2 to 4 | 5 |  | transistors, drawn core extracted |
 | Calibrated gain measured at rf_out after done against the S21 of the chosen code, every calibrate run (gain_agreement) | at most 0.2 | 0.0004 | 0.0081 to 0.0472 | 0.0794 | dB | transistors, drawn core extracted |
-| Calibration error of the first search from zero supplies, rst_n released at the least wait that the datasheet allows, upper band, nominal 30 pH ground return (power_up_error) | at most 0.5 | 0.0344 | 0.0344 | 0.0344 | dB | transistors, drawn core extracted |
+| Calibration error of the first search from zero supplies, rst_n released 300 ns after both rails pass 90% of a 50 ns ramp, 5 ns before the operating sequence allows, upper band, nominal 30 pH ground return (power_up_error) | at most 0.5 | 0.0344 | 0.0344 | 0.0344 | dB | transistors, drawn core extracted |
 | A search changed to the other band in its middle leaves no band flagged, and the band that it left searches again from code 0 to done (band_change) | at least 1 | 1 | 1 | 1 |  | transistors, drawn core extracted |
 | The two bands store different codes at tones of 25 and 28.5 GHz, so the band return row can tell them apart (band_codes) | at least 1 | 1 | 1 | 1 |  | transistors, drawn core extracted |
 | After band 0 and band 1 are calibrated, a return to band 0 with the tone off applies band 0's stored code with done high and no strobe or sample (band_return) | at least 1 | 1 | 1 | 1 |  | transistors, drawn core extracted |
@@ -104,9 +104,11 @@ From the clean-clone CI run of commit 678e826 on 2026-12-24 (`.ci/run` with an e
 | Least Vce of every detector HBT at the band tone plus 6 dB, each band at its corner's best code: the rectifier stays in its range (det_vce_min) | at least 0.6 | 0.744 | 0.805 | 0.824 | V | transistors, drawn core extracted |
 | Detector output slope at the -35 dBm band tone, each band, with the margin that a mismatch sigma of about 5% of the slope needs over the specification's 20 mV/dB (slope_margin) | at least 25 | 28.7 | 51.3 | 73 | mV/dB | transistors, drawn core extracted |
 | Largest DC drain-source, gate-source, gate-drain, drain-bulk and source-bulk voltage of any sg13_lv device with a terminal outside the vdd_lo supply, settled and with every gate and logic line flipped, at the top supply; pairs within the vdd_lo supply are bounded by it and printed as lv_rail_pair_v (lv_dc) | at most 1.2 | 0.727 | 0.769 | 0.82 | V | transistors, drawn core extracted |
-| Core current settled with margin inside the 300 ns that the port rule leaves between both rails at 90% and the release of rst_n (reset_wait) | at most 250 | 121 | 170 | 202 | ns | transistors, drawn core extracted |
+| Core current settled with margin inside the 300 ns that the operating sequence leaves between both rails at their final value and the release of rst_n, counted from both rails at 90% of a 200 ns ramp, which bounds it (reset_wait) | at most 250 | 121 | 170 | 202 | ns | transistors, drawn core extracted |
 
 <!-- characteristics end -->
+
+The supply, power_up_error, band_change, band_codes, band_return and no_tone rows are judged at tt alone. The offset row is judged over 30 mismatch samples at tt alone, and the take_threshold row over 30 mismatch samples at each of tt and ss_hot. The startup bench ramps both rails together from zero over 200 ns, faster than the operating sequence asks, and reads the sg13_lv pairs (lv_dc) and the HBT Vce (vce_max) once settled.
 
 ## Figures
 
